@@ -1,0 +1,43 @@
+* KETLIA TESTBENCH HARNESS
+* The including deck sets t_release (PD falls), t_sleep (PD rises and the detector bias goes off)
+* and i_signal (peak in-phase current).
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* REFERENCE CURRENT
+* A kit NMOS mirror sinks IREF, so the pin falls to ground when the macro opens its diode.
+iref_ref vdda_bench iref_diode dc 10u
+vdda_bench vdda_bench 0 {vdd}
+xiref_diode iref_diode iref_diode 0 0 sg13_hv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xiref_out iref_pin iref_diode 0 0 sg13_hv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+
+* DETECTOR
+* The bias source sits 1.5 V above VREF at every corner. A replica bias cell, always on and fed
+* from its own supply, gives this corner's VREF without running the chain twice.
+xreplica iref_rep 0 vdda_rep vdda_rep 0 vref_rep vrefb_rep vtap_rep vdda_rep vdda_rep vdda_rep
++ pdx_rep pdxb_rep porb_rep vddd vdda_rep 0 bias
+vdda_rep vdda_rep 0 {vdd}
+iref_rep iref_rep 0 dc 10u
+vdet_on det_on 0 pwl(0 1 {t_sleep} 1 {t_sleep + 1u} 0)
+bdet det_source 0 v = v(det_on) * (v(vref_rep) + 1.5)
+rdet iin det_source 15k
+cdet iin det_source 5p
+isig 0 iin dc 0 sin(0 {i_signal} 150k {t_clock + 1n})
+
+* CLOCKS AND POWER-DOWN
+.param period = {1/150k} t_clock = 1u
+vclki clki_src 0 pulse(0 {vddd} {t_clock} 2n 2n {period/2 - 2n} {period})
+vclkq clkq_src 0 pulse(0 {vddd} {t_clock + period/4} 2n 2n {period/2 - 2n} {period})
+vpd pd_src 0 pwl(0 {vddd} {t_release - 1n} {vddd} {t_release + 1n} 0 {t_sleep - 1n} 0 {t_sleep + 1n} {vddd})
+rclki clki_src clki 200
+rclkq clkq_src clkq 200
+rpd pd_src pd 200
+
+* MACRO
+xdut iin iref_pin clki clkq pd outip outin outqp outqn vdda vddd 0 ketlia
+cout_ip outip 0 10p
+cout_in outin 0 10p
+cout_qp outqp 0 10p
+cout_qn outqn 0 10p

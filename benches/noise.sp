@@ -1,0 +1,52 @@
+ketlia noise: input-referred current noise at 150 kHz of the continuous-time path
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* REFERENCE CURRENT
+iref_ref vdda_bench iref_diode dc 10u
+vdda_bench vdda_bench 0 {vdd}
+xiref_diode iref_diode iref_diode 0 0 sg13_hv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xiref_out iref_pin iref_diode 0 0 sg13_hv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+
+* DETECTOR
+* The resistor is noiseless because the detector's own noise is excluded. Its bias source is set
+* 1.5 V above this corner's VREF from an operating point before the noise run.
+vdet det_source 0 dc 3.1
+rdet iin det_source 15k noisy=0
+cdet iin det_source 5p
+iin_ac 0 iin dc 0 ac 1
+
+* ACTIVE, FS_REF AND FS_LOOP LOW
+vpd pd_h 0 0
+vpdb pdb_h 0 {vdd}
+vfsl fsl_h 0 0
+vfslb fslb_h 0 {vdd}
+vfsr fsr_h 0 0
+vfsrb fsrb_h 0 {vdd}
+
+* CONTINUOUS-TIME PATH WITH ITS REAL BIAS
+xbias iref_pin pd_h pdb_h fsr_h fsrb_h vref vrefb vtap ib_tia ib_dcl ib_post pdx_h pdxb_h porb_d vddd vdda 0 bias
+xfrontend iin vtia vref vrefb vtap ib_tia ib_dcl fsl_h fslb_h fsr_h fsrb_h pdx_h pdxb_h vdda 0 frontend
+xpostamp vtia vrefb post_p post_n vrefb ib_post pdx_h pdxb_h vdda 0 postamp
+
+* DEMODULATORS, SWITCHES STATIC
+xdemod_i post_p post_n outip outin vdda 0 vdda 0 demod
+xdemod_q post_p post_n outqp outqn 0 vdda vdda 0 demod
+cout_ip outip 0 10p
+cout_in outin 0 10p
+cout_qp outqp 0 10p
+cout_qn outqn 0 10p
+
+.control
+set num_threads=1
+op
+let vdet_dc = v(vref) + 1.5
+alter vdet dc = $&vdet_dc
+noise v(post_p, post_n) iin_ac lin 1 150k 150k 1
+setplot noise1
+print all > contributions.txt
+echo "note: in_parthz is an estimate from .noise of the continuous-time path at 150 kHz, switches static"
+.endc
+.end

@@ -1,0 +1,29 @@
+.subckt ketlia IIN IREF CLKI CLKQ PD OUTIP OUTIN OUTQP OUTQN VDDA VDDD VSSA
+
+* LEVEL SHIFTERS
+xls_pd PD pd_h pdb_h VDDD VDDA VSSA level_shifter
+xls_clki CLKI clki_h clkib_h VDDD VDDA VSSA level_shifter
+xls_clkq CLKQ clkq_h clkqb_h VDDD VDDA VSSA level_shifter
+xls_fsref fs_ref fsr_h fsrb_h VDDD VDDA VSSA level_shifter
+xls_fsloop fs_loop fsl_h fslb_h VDDD VDDA VSSA level_shifter
+
+* BIAS AND REFERENCES
+xbias IREF pd_h pdb_h fsr_h fsrb_h vref vrefb vtap ib_tia ib_dcl ib_post pdx_h pdxb_h porb_d VDDD VDDA VSSA bias
+
+* SIGNAL PATH
+xfrontend IIN vtia vref vrefb vtap ib_tia ib_dcl fsl_h fslb_h fsr_h fsrb_h pdx_h pdxb_h VDDA VSSA frontend
+xpostamp vtia vrefb post_p post_n vrefb ib_post pdx_h pdxb_h VDDA VSSA postamp
+xdemod_i post_p post_n OUTIP OUTIN clki_h clkib_h VDDA VSSA demod
+xdemod_q post_p post_n OUTQP OUTQN clkq_h clkqb_h VDDA VSSA demod
+
+* SEQUENCER
+* The bridges switch at one threshold, half of VDDD. With a band between in_low and in_high an edge
+* passes through x, which Icarus takes as a second rising edge.
+aseq_in [porb_d PD CLKI] [seq_por_n seq_pd seq_clki] seq_adc
+aseq [seq_por_n seq_pd seq_clki] [seq_fs_loop seq_fs_ref] seq_rtl
+aseq_out [seq_fs_loop seq_fs_ref] [fs_loop fs_ref] seq_dac
+.model seq_adc adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p)
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=100p
+.model seq_dac dac_bridge(out_low=0 out_high={vddd} t_rise=200p t_fall=200p)
+
+.ends ketlia

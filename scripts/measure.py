@@ -1,0 +1,284 @@
+#!/usr/bin/env python3
+"""Figures from ngspice wrdata files: the chain's demodulated outputs and the loop-gain sweeps."""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# WRDATA FILES
+
+def read_wrdata(path, names, complex_data=False):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: no data")
+
+    header = lines[0].split()
+    width = len(header)
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != width:
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {width}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: value not finite")
+
+    columns = {"scale": data[:, 0]}
+    for name in names:
+        if name not in header[1:]:
+            raise MeasureError(f"{path}: no column {name}")
+        index = header.index(name)
+        if complex_data:
+            if index + 1 >= width or header[index + 1] != name:
+                raise MeasureError(f"{path}: {name} is not complex")
+            columns[name] = data[:, index] + 1j * data[:, index + 1]
+        else:
+            columns[name] = data[:, index]
+    if np.any(np.diff(columns["scale"]) <= 0):
+        raise MeasureError(f"{path}: scale not increasing")
+    return columns
+
+
+# PERIOD MEANS
+
+def interval_mean(time, value, start, stop):
+    """Exact mean of a piecewise-linear waveform over [start, stop]."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"interval {start:.4g} to {stop:.4g} s outside the data")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
+
+
+def period_means(time, value, first_edge, period):
+    """Means over each whole clock period from first_edge on, with each period's end time."""
+    count = int(math.floor((time[-1] - first_edge) / period + 1e-9))
+    if count < 1:
+        raise MeasureError("no whole clock period in the data")
+    ends = first_edge + period * np.arange(1, count + 1)
+    means = np.array([interval_mean(time, value, end - period, end) for end in ends])
+    return ends, means
+
+
+def settled_value(means, window):
+    """Mean of the last window periods; fails when the window before it differs by more than 0.3%."""
+    if len(means) < 2 * window:
+        raise MeasureError(f"need {2 * window} periods, have {len(means)}")
+    final = float(np.mean(means[-window:]))
+    before = float(np.mean(means[-2 * window:-window]))
+    if final == 0 or abs(before - final) > 0.003 * abs(final):
+        raise MeasureError(f"output not settled: last windows {before:.6g} and {final:.6g}")
+    return final
+
+
+def settling_end(ends, means, final, tolerance):
+    """End time of the first period from which every period mean stays within tolerance of final."""
+    outside = np.nonzero(np.abs(means - final) > tolerance * abs(final))[0]
+    if len(outside) == 0:
+        return float(ends[0])
+    last = outside[-1]
+    if last + 1 >= len(ends):
+        raise MeasureError("output leaves the band in the last period")
+    return float(ends[last + 1])
+
+
+def chain_figures(columns, release, first_edge, period, amplitude, window=10):
+    time = columns["scale"]
+    in_phase = columns["v(outip)"] - columns["v(outin)"]
+    quadrature = columns["v(outqp)"] - columns["v(outqn)"]
+    if release < first_edge:
+        raise MeasureError("release before the first counted clock edge")
+
+    ends, means_i = period_means(time, in_phase, first_edge, period)
+    _, means_q = period_means(time, quadrature, first_edge, period)
+    final_i = settled_value(means_i, window)
+    final_q = float(np.mean(means_q[-window:]))
+    wake = settling_end(ends, means_i, final_i, 0.01) - release
+    return {
+        "zt_mohm": final_i / amplitude / 1e6,
+        "zq_mohm": final_q / amplitude / 1e6,
+        "zmag_mohm": math.hypot(final_i, final_q) / amplitude / 1e6,
+        "wake_us": wake * 1e6,
+    }
+
+
+# LOOP GAIN
+
+def phase_margin(frequency, gain):
+    """Phase margin in degrees at the last unity crossing of a return ratio T (positive at DC for negative feedback).
+
+    The margin is 180 degrees plus the phase of T there, folded into -180 to 180, so that a double
+    integrator's -180 degrees at low frequency reads the same whichever way the phase was unwrapped.
+    """
+    magnitude = np.abs(gain)
+    above = magnitude >= 1
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(falls) == 0:
+        raise MeasureError("loop gain never falls through unity")
+    index = falls[-1]
+    log_f = np.log(frequency[index:index + 2])
+    log_m = np.log(magnitude[index:index + 2])
+    crossing = math.exp(np.interp(0.0, log_m[::-1], log_f[::-1]))
+    phase = np.unwrap(np.angle(gain))
+    at_crossing = float(np.interp(math.log(crossing), np.log(frequency), phase))
+    margin = (math.degrees(at_crossing) + 360.0) % 360.0 - 180.0
+    return crossing, margin
+
+
+def bandwidth(frequency, response, kind):
+    """-3 dB corner of a low-pass (from its low-frequency value) or high-pass (from its high-frequency value)."""
+    magnitude = np.abs(response)
+    reference = magnitude[0] if kind == "lowpass" else magnitude[-1]
+    level = reference / math.sqrt(2)
+    below = magnitude < level
+    if kind == "lowpass":
+        hits = np.nonzero(~below[:-1] & below[1:])[0]
+        if len(hits) == 0:
+            raise MeasureError("response never falls 3 dB")
+        index = hits[0]
+    else:
+        hits = np.nonzero(below[:-1] & ~below[1:])[0]
+        if len(hits) == 0:
+            raise MeasureError("response never rises to within 3 dB")
+        index = hits[-1]
+    log_f = np.log(frequency[index:index + 2])
+    m = magnitude[index:index + 2]
+    order = np.argsort(m)
+    return math.exp(np.interp(level, m[order], log_f[order]))
+
+
+def worst(values):
+    if not values:
+        raise MeasureError("nothing to take the worst of")
+    return min(values)
+
+
+# NOISE CONTRIBUTIONS
+
+def read_noise_summary(path):
+    """The lines 'name = value' that ngspice prints for a one-point .noise run."""
+    values = {}
+    try:
+        with open(path) as handle:
+            lines = [line.rstrip("\n") for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    for number, line in enumerate(lines, start=1):
+        name, equals, text = line.partition(" = ")
+        if not equals:
+            raise MeasureError(f"{path}:{number}: not 'name = value'")
+        try:
+            value = float(text)
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+        if not math.isfinite(value) or value < 0:
+            raise MeasureError(f"{path}:{number}: {name.strip()} is {text.strip()}")
+        values[name.strip()] = value
+    for name in ("inoise_spectrum", "onoise_spectrum"):
+        if name not in values:
+            raise MeasureError(f"{path}: no {name}")
+    if values["onoise_spectrum"] <= 0:
+        raise MeasureError(f"{path}: output noise is zero")
+    return values
+
+
+def device_path(name):
+    """Instance names from an onoise entry, e.g. onoise_n.xfe.xtia.xm1.nsg13_hv_nmos -> [xfe, xtia, xm1]."""
+    parts = name[len("onoise_"):].split(".")
+    if len(parts) > 1 and parts[0] == "n":
+        parts = parts[1:-1]
+    return parts
+
+
+def noise_groups(values, depth=2):
+    """Input-referred noise of each group of devices (the first depth instance names), RSS, A/rtHz."""
+    devices = [name for name in values if name.startswith("onoise_") and name != "onoise_spectrum"]
+    totals = [name for name in devices if not any(name.startswith(other + "_") for other in devices)]
+    if not totals:
+        raise MeasureError("no device contributions")
+    output_total = math.sqrt(sum(values[name] ** 2 for name in totals))
+    if abs(output_total / values["onoise_spectrum"] - 1) > 0.01:
+        raise MeasureError(f"contributions add up to {output_total:.4g}, total is {values['onoise_spectrum']:.4g}")
+    to_input = values["inoise_spectrum"] / values["onoise_spectrum"]
+    squares = {}
+    for name in totals:
+        group = ".".join(device_path(name)[:depth])
+        squares[group] = squares.get(group, 0.0) + (values[name] * to_input) ** 2
+    return {group: math.sqrt(square) for group, square in squares.items()}
+
+
+def noise_figures(values, most=12):
+    figures = {"in_parthz": values["inoise_spectrum"] * 1e12}
+    groups = sorted(noise_groups(values).items(), key=lambda item: -item[1])
+    for group, value in groups[:most]:
+        label = "_".join(part.lstrip("x") for part in group.split("."))
+        figures[f"in_{label}_parthz"] = value * 1e12
+    return figures
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    sub = parser.add_subparsers(dest="command", required=True)
+
+    chain = sub.add_parser("chain", help="chain bench: transimpedance and wake-up")
+    chain.add_argument("data")
+    chain.add_argument("--release", type=float, required=True, help="PD falling edge, s")
+    chain.add_argument("--first-edge", type=float, required=True, help="a CLKI rising edge at or before the release, s")
+    chain.add_argument("--period", type=float, required=True)
+    chain.add_argument("--amplitude", type=float, required=True, help="peak input current, A")
+
+    noise = sub.add_parser("noise", help="noise bench: input-referred total and the main contributions")
+    noise.add_argument("data")
+
+    loops = sub.add_parser("margin", help="phase margin of named loop gains; the worst of each group")
+    loops.add_argument("data")
+    loops.add_argument("groups", nargs="+", help="figure=vector[,vector...]")
+
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "chain":
+            names = ["v(outip)", "v(outin)", "v(outqp)", "v(outqn)"]
+            figures = chain_figures(read_wrdata(args.data, names), args.release, args.first_edge,
+                                    args.period, args.amplitude)
+        elif args.command == "noise":
+            figures = noise_figures(read_noise_summary(args.data))
+        else:
+            groups = {}
+            for group in args.groups:
+                figure, _, vectors = group.partition("=")
+                if not figure or not vectors:
+                    raise MeasureError(f"bad group {group}")
+                groups[figure] = vectors.split(",")
+            columns = read_wrdata(args.data, sorted({v for vs in groups.values() for v in vs}), complex_data=True)
+            figures = {}
+            for figure, vectors in groups.items():
+                figures[figure] = worst([phase_margin(columns["scale"], columns[v])[1] for v in vectors])
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,7 +1,6 @@
-# ketlia: `make` simulates the whole chain at typical, `make test` runs every test and sign-off.
-
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCER := build/rtl/sequencer.vvp
+JOBS ?= $(shell nproc)
 
 .PHONY: all chain test pytest signoff rtl clean
 
@@ -24,7 +23,7 @@ pytest:
 signoff: $(SEQUENCER)
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  signoff run -j $(JOBS) $$config || exit 1; \
 	done
 	@echo "== signoff/pending"
 	@cat signoff/pending

@@ -34,11 +34,10 @@ vdet1 DET1 0 3.1
 .control
 set num_threads=1
 save vtia0 vtia1 xfe0.int1 xfe1.int1 xfe0.int2 xfe1.int2 iin0 iin1
-tran 0.2u 2m 0 0.5u
-meas tran mean0 avg v(vtia0) from=1.9m to=2m
-meas tran mean1 avg v(vtia1) from=1.9m to=2m
+tran 0.2u 3m 0 0.5u
+meas tran mean0 avg v(vtia0) from=2.9m to=3m
+meas tran mean1 avg v(vtia1) from=2.9m to=3m
 let shift = 1000*(mean1 - mean0)
 echo "shift_mv = $&shift"
-wrdata /tmp/h1/dcloop.dat v(vtia0) v(vtia1) v(xfe0.int1) v(xfe1.int1) v(xfe0.int2) v(xfe1.int2)
 .endc
 .end

@@ -10,8 +10,8 @@ vddd vddd 0 {vddd}
 * A kit NMOS mirror sinks IREF, so the pin falls to ground when the macro opens its diode.
 iref_ref vdda_bench iref_diode dc 10u
 vdda_bench vdda_bench 0 {vdd}
-xiref_diode iref_diode iref_diode 0 0 sg13_hv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xiref_out iref_pin iref_diode 0 0 sg13_hv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xiref_diode iref_diode iref_diode 0 0 sg13_hv_nmos w=8u l=16u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xiref_out iref_pin iref_diode 0 0 sg13_hv_nmos w=8u l=16u as=2.4p ad=2.4p ps=16.6u pd=16.6u
 
 * DETECTOR
 * The bias source sits 1.5 V above VREF at every corner. A replica bias cell, always on and fed

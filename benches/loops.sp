@@ -1,6 +1,7 @@
 ketlia front end, loop gains and closed-loop bandwidths
 
 .include $ROOT/circuit/frontend.sp
+.include $ROOT/circuit/bias.sp
 
 .param vdet_on = 3.1
 
@@ -11,6 +12,7 @@ vpd PD_H 0 0
 vpdb PDB_H 0 {vdd}
 
 * REBUILT FRONT END
+* The post-amplifier cell loads VTIA as in the macro.
 * rleak1 and rleak2 give the integrators a finite DC gain of 100, so that the operating
 * point converges. Their poles at 5 Hz and 0.16 Hz (x25 in fast-settle) shift no margin
 * by more than half a degree.
@@ -23,8 +25,9 @@ xrf IIN TIAL VSSA rppd w=1u l=934u b=0
 xcf IIN TIAL cap_cmim w=13.4u l=13.4u
 rdet IIN DET 15k
 cdet IIN DET 5p
-xrpost TIAL VREF VSSA rppd w=1u l=583.5u b=0
-xrdc IIN I2L VSSA rppd w=2u l=77.12u b=0
+xpost TIAL VREFB postp postn VREFB ibp PD_H PDB_H VDDA VSSA postamp
+ibp ibp VSSA 5u
+xrdc IIN I2L VSSA rppd w=2u l=76.6u b=0
 xred1 R1L sum1 VREF ibr1 PD_H PDB_H VDDA VSSA reducer ratio=10
 xint1 VREF sum1 I1D ibi1 PD_H PDB_H VDDA VSSA integrator lzero=77.12u
 xc1fast sum1 I1L cap_cmim w=28.28u l=28.28u
@@ -70,8 +73,9 @@ xrf IIN TIAL VSSA rppd w=1u l=934u b=0
 xcf IIN TIAL cap_cmim w=13.4u l=13.4u
 rdet IIN DET 15k
 cdet IIN DET 5p
-xrpost TIAL VREF VSSA rppd w=1u l=583.5u b=0
-xrdc IIN I2L VSSA rppd w=2u l=77.12u b=0
+xpost TIAL VREFB postp postn VREFB ibp PD_H PDB_H VDDA VSSA postamp
+ibp ibp VSSA 5u
+xrdc IIN I2L VSSA rppd w=2u l=76.6u b=0
 xred1 R1L sum1 VREF ibr1 PD_H PDB_H VDDA VSSA reducer ratio=10
 xint1 VREF sum1 I1D ibi1 PD_H PDB_H VDDA VSSA integrator lzero=77.12u
 xc1fast sum1 I1L cap_cmim w=28.28u l=28.28u
@@ -165,10 +169,64 @@ xred2 G2D G2L VREF PD_H PDB_H VDDA 0 loop_reducer ratio=100
 vpred2 G2L G2D dc 0 ac 0
 ipred2 0 G2D dc 0 ac 0
 
+
+* POST-AMPLIFIER LOOPS
+* The post-amplifier is rebuilt from its own parts, opened at the summing nodes and at the CMFB
+* gate line, with both demodulators and their loads in place and the clocks static.
+ipost_bias post_ib 0 dc 5u
+vpost_tia post_tia 0 1.6
+rpost_tia post_tia post_inp 100
+xpost_fbp post_inp post_sump post_outp 0 postamp_feedback
+xpost_fbn VREFB post_sumn post_outn 0 postamp_feedback
+xpost_ota post_gp post_gn post_outp post_outn VREFB post_cmout post_cmctl post_ib PD_H PDB_H VDDA 0 postamp_ota
+cwire_post_sump post_sump 0 50f
+cwire_post_sumn post_sumn 0 50f
+cwire_post_outp post_outp 0 100f
+cwire_post_outn post_outn 0 100f
+vprobep post_gp post_sump dc 0 ac 0
+vproben post_gn post_sumn dc 0 ac 0
+iprobep 0 post_sump dc 0 ac 0
+iproben 0 post_sumn dc 0 ac 0
+vprobec post_cmctl post_cmout dc 0 ac 0
+iprobec 0 post_cmout dc 0 ac 0
+xpost_demi post_outp post_outn post_ip post_in VDDA 0 VDDA 0 demod
+xpost_demq post_outp post_outn post_qp post_qn 0 VDDA VDDA 0 demod
+cpost_ip post_ip 0 10p
+cpost_in post_in 0 10p
+cpost_qp post_qp 0 10p
+cpost_qn post_qn 0 10p
+
+* VREFB BUFFER LOOP
+* The string is rebuilt in the bias cell's rppd units, so VREF and the cascode bias follow the
+* corner. The follower is opened between its output and its inverting input. The parked case
+* hangs the DC loop's 100 pF on the output through the switch resistance.
+ibuf_string VDDA buf_cascode dc 20u
+xbuf_string1 buf_cascode buf_s1 0 rppd w=2u l=76.6u b=0
+xbuf_string2 buf_s1 buf_ref 0 rppd w=2u l=76.6u b=0
+xbuf_string3 buf_ref 0 0 rppd w=2u l=613u b=0
+ibuf_bias VDDA buf_nbias dc 5u
+xbuf_diode buf_nbias buf_nbias 0 0 sg13_hv_nmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xbuf_light buf_ref buf_inn_light buf_out_light buf_cascode buf_nbias PD_H PDB_H VDDA 0 bias_buffer
+vpbuf_light buf_inn_light buf_out_light dc 0 ac 0
+ipbuf_light 0 buf_out_light dc 0 ac 0
+cbuf_cmfb_light buf_out_light 0 100f
+cwire_buf_light buf_out_light 0 200f
+xbuf_parked buf_ref buf_inn_parked buf_out_parked buf_cascode buf_nbias PD_H PDB_H VDDA 0 bias_buffer
+vpbuf_parked buf_inn_parked buf_out_parked dc 0 ac 0
+ipbuf_parked 0 buf_out_parked dc 0 ac 0
+cbuf_cmfb_parked buf_out_parked 0 100f
+cwire_buf_parked buf_out_parked 0 200f
+rbuf_switch buf_out_parked buf_plates 1k
+cbuf_plates buf_plates 0 100p
+
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* The integrators defeat Newton's method, so every operating point comes from a 2 ms
+* pseudo-transient.
 optran 1 1 1 1u 2m 0
-save IINC TIAC I2C TIAD TIAL I1D I1L I2D I2L I2ZD I2ZL TIAN RDL TIAF RFL G1D G1L G2D G2L vptia#branch vpint1#branch vpint2#branch vpint2z#branch vpdc#branch vpfast#branch vpred1#branch vpred2#branch
 
 * VOLTAGE INJECTION
 alter vptia acmag=1
@@ -178,7 +236,11 @@ alter vpint2z acmag=1
 alter vpdc acmag=1
 alter vpred1 acmag=1
 alter vpred2 acmag=1
-ac dec 40 1 100meg
+alter vpbuf_light acmag=1
+alter vpbuf_parked acmag=1
+alter @vprobep[acmag] = 1
+alter @vproben[acmag] = -1
+ac dec 40 1 1g
 
 * CURRENT INJECTION
 alter vptia acmag=0
@@ -188,6 +250,10 @@ alter vpint2z acmag=0
 alter vpdc acmag=0
 alter vpred1 acmag=0
 alter vpred2 acmag=0
+alter vpbuf_light acmag=0
+alter vpbuf_parked acmag=0
+alter @vprobep[acmag] = 0
+alter @vproben[acmag] = 0
 alter iptia acmag=1
 alter ipint1 acmag=1
 alter ipint2 acmag=1
@@ -195,9 +261,13 @@ alter ipint2z acmag=1
 alter ipdc acmag=1
 alter ipred1 acmag=1
 alter ipred2 acmag=1
-ac dec 40 1 100meg
+alter ipbuf_light acmag=1
+alter ipbuf_parked acmag=1
+alter @iprobep[acmag] = 1
+alter @iproben[acmag] = -1
+ac dec 40 1 1g
 
-* FAST-SETTLE RUNS
+* FAST-SETTLE AND COMMON-MODE, VOLTAGE INJECTION
 alter iptia acmag=0
 alter ipint1 acmag=0
 alter ipint2 acmag=0
@@ -205,129 +275,71 @@ alter ipint2z acmag=0
 alter ipdc acmag=0
 alter ipred1 acmag=0
 alter ipred2 acmag=0
+alter ipbuf_light acmag=0
+alter ipbuf_parked acmag=0
+alter @iprobep[acmag] = 0
+alter @iproben[acmag] = 0
 alter iin acmag=0
 alter evddf gain=1
 alter evpdbf gain=1
 alter edetf gain=1
 alter vpfast acmag=1
-ac dec 40 10 100meg
-alter vpfast acmag=0
-alter ipfast acmag=1
-ac dec 40 10 100meg
-setplot ac4
-let tv = -ac3.v(tiaf)/ac3.v(rfl)
-let ti = -(1 + i(vpfast))/i(vpfast)
-let t_fast = (tv*ti - 1)/(tv + ti + 2)
-let fr = real(frequency)
-let npts = length(fr)
-let mag = db(t_fast)
-let pha = 180/pi*cph(t_fast)
-let dcloop_fast_pm_deg = -999
-let k = 1
-while k < npts
-  if mag[k-1] ge 0 and mag[k] lt 0 and fr[k] lt 1e6
-    let pm = 180 + pha[k]
-    let dcloop_fast_pm_deg = pm - 360*floor((pm + 180)/360)
-  end
-  let k = k + 1
-end
-echo "dcloop_fast_pm_deg = $&dcloop_fast_pm_deg"
+alter @vprobec[acmag] = 1
+ac dec 40 1 1g
 
-* LOOP GAINS
-setplot ac2
+* FAST-SETTLE AND COMMON-MODE, CURRENT INJECTION
+alter vpfast acmag=0
+alter @vprobec[acmag] = 0
+alter ipfast acmag=1
+alter @iprobec[acmag] = 1
+ac dec 40 1 1g
+
+* RETURN RATIOS
+* Tian's double injection: T = (Tv Ti - 1) / (Tv + Ti + 2), with Tv from the voltage run and Ti
+* from the current run.
 let tv = -ac1.v(tiad)/ac1.v(tial)
-let ti = -(1 + i(vptia))/i(vptia)
+let ti = -(1 + ac2.vptia#branch)/ac2.vptia#branch
 let t_tia = (tv*ti - 1)/(tv + ti + 2)
 let tv = -ac1.v(i1d)/ac1.v(i1l)
-let ti = -(1 + i(vpint1))/i(vpint1)
+let ti = -(1 + ac2.vpint1#branch)/ac2.vpint1#branch
 let t_int1 = (tv*ti - 1)/(tv + ti + 2)
 let tv = -ac1.v(i2d)/ac1.v(i2l)
-let ti = -(1 + i(vpint2))/i(vpint2)
+let ti = -(1 + ac2.vpint2#branch)/ac2.vpint2#branch
 let t_int2 = (tv*ti - 1)/(tv + ti + 2)
 let tv = -ac1.v(i2zd)/ac1.v(i2zl)
-let ti = -(1 + i(vpint2z))/i(vpint2z)
+let ti = -(1 + ac2.vpint2z#branch)/ac2.vpint2z#branch
 let t_int2z = (tv*ti - 1)/(tv + ti + 2)
 let tv = -ac1.v(tian)/ac1.v(rdl)
-let ti = -(1 + i(vpdc))/i(vpdc)
+let ti = -(1 + ac2.vpdc#branch)/ac2.vpdc#branch
 let t_dc = (tv*ti - 1)/(tv + ti + 2)
 let tv = -ac1.v(g1d)/ac1.v(g1l)
-let ti = -(1 + i(vpred1))/i(vpred1)
+let ti = -(1 + ac2.vpred1#branch)/ac2.vpred1#branch
 let t_red1 = (tv*ti - 1)/(tv + ti + 2)
 let tv = -ac1.v(g2d)/ac1.v(g2l)
-let ti = -(1 + i(vpred2))/i(vpred2)
+let ti = -(1 + ac2.vpred2#branch)/ac2.vpred2#branch
 let t_red2 = (tv*ti - 1)/(tv + ti + 2)
-
-* PHASE MARGINS
-* The highest unity crossing counts for the amplifiers, the highest below 100 kHz for the
-* DC loop. A loop that never crosses prints -999.
-let fr = real(frequency)
-let npts = length(fr)
-foreach name t_tia t_int1 t_int2 t_int2z t_dc t_red1 t_red2
-  let mag = db($name)
-  let pha = 180/pi*cph($name)
-  let pm = -999
-  let fmax = 1e9
-  if '$name' eq 't_dc'
-    let fmax = 1e5
-  end
-  let k = 1
-  while k < npts
-    if mag[k-1] ge 0 and mag[k] lt 0 and fr[k] lt fmax
-      let pm = 180 + pha[k]
-      let pm = pm - 360*floor((pm + 180)/360)
-    end
-    let k = k + 1
-  end
-  let pm_$name = pm
-end
-let tia_pm_deg = pm_t_tia
-let int1_pm_deg = pm_t_int1
-let int2_pm_deg = min(pm_t_int2, pm_t_int2z)
-let dcloop_pm_deg = pm_t_dc
-let aux_red_pm_deg = min(pm_t_red1, pm_t_red2)
-
-echo "tia_pm_deg = $&tia_pm_deg"
-echo "int1_pm_deg = $&int1_pm_deg"
-echo "int2_pm_deg = $&int2_pm_deg"
-echo "dcloop_pm_deg = $&dcloop_pm_deg"
-echo "aux_red_pm_deg = $&aux_red_pm_deg"
-echo "int2_pm_100ua = $&pm_t_int2"
-echo "int2_pm_0ua = $&pm_t_int2z"
-echo "red1_pm = $&pm_t_red1"
-echo "red2_pm = $&pm_t_red2"
+let tv = -ac3.v(tiaf)/ac3.v(rfl)
+let ti = -(1 + ac4.vpfast#branch)/ac4.vpfast#branch
+let t_fast = (tv*ti - 1)/(tv + ti + 2)
+let tv = -(ac1.v(post_sump) - ac1.v(post_sumn))/(ac1.v(post_gp) - ac1.v(post_gn))
+let iy = -(ac2.vprobep#branch - ac2.vproben#branch)
+let ti = (2 - iy)/iy
+let t_post = (tv*ti - 1)/(tv + ti + 2)
+let tv = -ac3.v(post_cmout)/ac3.v(post_cmctl)
+let iy = -ac4.vprobec#branch
+let ti = (1 - iy)/iy
+let t_cmfb = (tv*ti - 1)/(tv + ti + 2)
+let tv = -ac1.v(buf_out_light)/ac1.v(buf_inn_light)
+let ti = -(1 + ac2.vpbuf_light#branch)/ac2.vpbuf_light#branch
+let t_vrefb_light = (tv*ti - 1)/(tv + ti + 2)
+let tv = -ac1.v(buf_out_parked)/ac1.v(buf_inn_parked)
+let ti = -(1 + ac2.vpbuf_parked#branch)/ac2.vpbuf_parked#branch
+let t_vrefb_parked = (tv*ti - 1)/(tv + ti + 2)
 
 * CLOSED LOOP
-setplot ac1
-let fr = real(frequency)
-let npts = length(fr)
-let zt = db(v(tiac))
-let href = 0
-let k = 0
-while k < npts
-  if fr[k] le 150e3
-    let href = zt[k]
-  end
-  let k = k + 1
-end
-let tia_bw_mhz = -999
-let k = 1
-while k < npts
-  if fr[k] gt 150e3 and zt[k] lt href - 3 and tia_bw_mhz lt 0
-    let tia_bw_mhz = fr[k]/1e6
-  end
-  let k = k + 1
-end
-let hdc = db((v(iinc) - v(i2c))/10e3)
-let dcloop_bw_khz = -999
-let k = 1
-while k < npts
-  if hdc[k] lt hdc[0] - 3 and dcloop_bw_khz lt 0
-    let dcloop_bw_khz = fr[k]/1e3
-  end
-  let k = k + 1
-end
+let z_tia = ac1.v(tiac)
+let h_dcloop = (ac1.v(iinc) - ac1.v(i2c))/10e3
 
-echo "tia_bw_mhz = $&tia_bw_mhz"
-echo "dcloop_bw_khz = $&dcloop_bw_khz"
+wrdata loops.txt t_tia t_int1 t_int2 t_int2z t_dc t_fast t_red1 t_red2 t_post t_cmfb t_vrefb_light t_vrefb_parked z_tia h_dcloop
 .endc
 .end

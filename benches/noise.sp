@@ -7,13 +7,14 @@ vddd vddd 0 {vddd}
 * REFERENCE CURRENT
 iref_ref vdda_bench iref_diode dc 10u
 vdda_bench vdda_bench 0 {vdd}
-xiref_diode iref_diode iref_diode 0 0 sg13_hv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xiref_out iref_pin iref_diode 0 0 sg13_hv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xiref_diode iref_diode iref_diode 0 0 sg13_hv_nmos w=8u l=16u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xiref_out iref_pin iref_diode 0 0 sg13_hv_nmos w=8u l=16u as=2.4p ad=2.4p ps=16.6u pd=16.6u
 
 * DETECTOR
 * The resistor is noiseless because the detector's own noise is excluded. Its bias source is set
-* 1.5 V above this corner's VREF from an operating point before the noise run.
-vdet det_source 0 dc 3.1
+* 1.5 V above this corner's VREF from a first operating point.
+.param vdet_dc = 3.1
+vdet det_source 0 dc {vdet_dc}
 rdet iin det_source 15k noisy=0
 cdet iin det_source 5p
 iin_ac 0 iin dc 0 ac 1
@@ -41,9 +42,14 @@ cout_qn outqn 0 10p
 
 .control
 set num_threads=1
+
+* The DC loop's integrators defeat Newton's method, so every operating point comes from a 10 ms
+* pseudo-transient.
+optran 1 1 1 1u 10m 0
 op
-let vdet_dc = v(vref) + 1.5
-alter vdet dc = $&vdet_dc
+let vdet_new = v(vref) + 1.5
+alterparam vdet_dc = $&vdet_new
+reset
 noise v(post_p, post_n) iin_ac lin 1 150k 150k 1
 setplot noise1
 print all > contributions.txt

@@ -26,8 +26,8 @@ xbias IREF PD_H PDB_H FSR_H FSRB_H VREF VREFB VTAP IB_TIA IB_DCL IB_POST PDX_H P
 
 * IREF SINK
 iref_bench 0 iref_gate dc 10u
-xiref_diode iref_gate iref_gate 0 0 sg13_hv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xiref_out IREF iref_gate 0 0 sg13_hv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xiref_diode iref_gate iref_gate 0 0 sg13_hv_nmos w=8u l=16u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xiref_out IREF iref_gate 0 0 sg13_hv_nmos w=8u l=16u as=2.4p ad=2.4p ps=16.6u pd=16.6u
 
 * LOADS
 cload_vref VREF 0 10p

@@ -29,7 +29,7 @@ xmpush OUT up VDDA VDDA sg13_hv_pmos w=2u l=10u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * TIA AND R_DC
 xtia IIN VTIA VREF IB_TIA PD_H PDB_H VDDA VSSA tia
-xrdc IIN INT2 VSSA rppd w=2u l=77.12u b=0 ; 10 kohm, 2 um wide for flicker at 100 uA
+xrdc IIN INT2 VSSA rppd w=2u l=76.6u b=0 ; one unit of the bias string, so the park current tracks VREF exactly
 cwire_iin IIN VSSA 300f
 cwire_vtia VTIA VSSA 200f
 

@@ -9,7 +9,7 @@ xmcasp pcas pcas VDDA VDDA sg13_hv_pmos w=2.5u l=2u as=0.75p ad=0.75p ps=5.6u pd
 
 * INPUT PAIR
 xmtail tail nbias VSSA VSSA sg13_hv_nmos w=80u l=2u ng=4 as=19.6p ad=15.2p ps=41.96u pd=1.52u ; 16 units
-xminn fold1 INN tail VSSA sg13_hv_nmos w=160u l=0.5u ng=8 as=34.8p ad=30.4p ps=43.48u pd=3.04u ; gm 0.8 mS for 4 nV/rtHz
+xminn fold1 INN tail VSSA sg13_hv_nmos w=160u l=0.5u ng=8 as=34.8p ad=30.4p ps=43.48u pd=3.04u ; gm 1 mS at 40 uA for low noise at 150 kHz
 xminp fold2 INP tail VSSA sg13_hv_nmos w=160u l=0.5u ng=8 as=34.8p ad=30.4p ps=43.48u pd=3.04u
 
 * FOLDED BRANCH

@@ -25,7 +25,7 @@ First review
      - Each reducer has a 1:N stage followed by a 1:1 mirror, so current enters the summing node
        when its input is above VREF, as with the resistor it replaces.
      - ``loops`` (dcloop_pm_deg, dcloop_fast_pm_deg) and ``chain`` after release, every corner.
-       The planted inverting reducer waits for dcloop_stability to pass at every corner.
+       The planted fault ``tests/faults/inverting_reducer.patch`` must fail dcloop_stability.
    * - R2
      - The TIA drives about 80 kohm with a noise gain of about 37. With 1.2 mS its gain is about
        100 and Zt falls under 2.0 Mohm.
@@ -43,7 +43,7 @@ First review
      - Bypassing the reducers in fast-settle leaves their offsets out of the fast equilibrium, so
        VTIA steps and ramps at release on mismatched parts.
      - blocks wake_up on mismatched parts
-     - Fast-settle divides C1, C2 and C_Z. The reducers stay in the loop.
+     - Fast-settle divides C1, C2 and C_Z by 25. The reducers stay in the loop.
      - Make target for the chain's wake-up over 30 mismatch seeds at tt (not built yet, pending)
    * - R5
      - Only PD resets the sequencer, so a supply ramp with PD low leaves flops and shifter latches

@@ -12,6 +12,13 @@ class MeasureError(Exception):
     pass
 
 
+class NoCrossing(MeasureError):
+    """A measured response that never reaches the level asked for: a failing figure, not a broken input."""
+
+
+FAILED = -999.0
+
+
 # WRDATA FILES
 
 def read_wrdata(path, names, complex_data=False):
@@ -50,8 +57,10 @@ def read_wrdata(path, names, complex_data=False):
             columns[name] = data[:, index] + 1j * data[:, index + 1]
         else:
             columns[name] = data[:, index]
-    if np.any(np.diff(columns["scale"]) <= 0):
-        raise MeasureError(f"{path}: scale not increasing")
+    # ngspice writes some breakpoints twice, at equal times. Both rows are kept, so that a step
+    # stays a step in the trapezoidal means.
+    if np.any(np.diff(columns["scale"]) < 0):
+        raise MeasureError(f"{path}: scale goes backwards")
     return columns
 
 
@@ -121,17 +130,20 @@ def chain_figures(columns, release, first_edge, period, amplitude, window=10):
 
 # LOOP GAIN
 
-def phase_margin(frequency, gain):
-    """Phase margin in degrees at the last unity crossing of a return ratio T (positive at DC for negative feedback).
+def phase_margin(frequency, gain, highest=None):
+    """Phase margin in degrees at the last unity crossing (below highest, if given) of a return ratio T.
 
+    T is positive at DC for negative feedback.
     The margin is 180 degrees plus the phase of T there, folded into -180 to 180, so that a double
     integrator's -180 degrees at low frequency reads the same whichever way the phase was unwrapped.
     """
     magnitude = np.abs(gain)
     above = magnitude >= 1
     falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    if highest is not None:
+        falls = falls[frequency[falls + 1] <= highest]
     if len(falls) == 0:
-        raise MeasureError("loop gain never falls through unity")
+        raise NoCrossing("loop gain never falls through unity")
     index = falls[-1]
     log_f = np.log(frequency[index:index + 2])
     log_m = np.log(magnitude[index:index + 2])
@@ -142,26 +154,22 @@ def phase_margin(frequency, gain):
     return crossing, margin
 
 
-def bandwidth(frequency, response, kind):
-    """-3 dB corner of a low-pass (from its low-frequency value) or high-pass (from its high-frequency value)."""
+def bandwidth(frequency, response, reference):
+    """First frequency above reference where the response falls 3 dB below its value there."""
+    if not frequency[0] <= reference < frequency[-1]:
+        raise MeasureError(f"reference {reference:.4g} Hz outside the sweep")
     magnitude = np.abs(response)
-    reference = magnitude[0] if kind == "lowpass" else magnitude[-1]
-    level = reference / math.sqrt(2)
-    below = magnitude < level
-    if kind == "lowpass":
-        hits = np.nonzero(~below[:-1] & below[1:])[0]
-        if len(hits) == 0:
-            raise MeasureError("response never falls 3 dB")
-        index = hits[0]
-    else:
-        hits = np.nonzero(below[:-1] & ~below[1:])[0]
-        if len(hits) == 0:
-            raise MeasureError("response never rises to within 3 dB")
-        index = hits[-1]
-    log_f = np.log(frequency[index:index + 2])
-    m = magnitude[index:index + 2]
-    order = np.argsort(m)
-    return math.exp(np.interp(level, m[order], log_f[order]))
+    level = float(np.exp(np.interp(math.log(reference), np.log(frequency), np.log(magnitude)))) / math.sqrt(2)
+    start = int(np.searchsorted(frequency, reference, side="right"))
+    below = np.nonzero(magnitude[start:] < level)[0]
+    if len(below) == 0:
+        raise NoCrossing("response never falls 3 dB")
+    index = start + below[0]
+    if index == 0:
+        raise MeasureError("response starts 3 dB down")
+    log_f = np.log(frequency[index - 1:index + 1])
+    m = magnitude[index - 1:index + 1]
+    return math.exp(np.interp(level, m[::-1], log_f[::-1]))
 
 
 def worst(values):
@@ -233,6 +241,42 @@ def noise_figures(values, most=12):
     return figures
 
 
+def parse_loop_spec(spec, kind):
+    figure, equals, rest = spec.partition("=")
+    if not figure or not equals or not rest:
+        raise MeasureError(f"bad {kind} {spec}")
+    try:
+        if kind == "pm":
+            vectors, _, highest = rest.partition("@")
+            return figure, vectors.split(","), float(highest) if highest else None
+        vector, _, rest = rest.partition("@")
+        reference, _, unit = rest.partition("/")
+        return figure, [vector], (float(reference), float(unit))
+    except ValueError as error:
+        raise MeasureError(f"bad {kind} {spec}: {error}") from error
+
+
+def loop_figures(path, margins, bandwidths):
+    specs = [parse_loop_spec(spec, "pm") + ("pm",) for spec in margins]
+    specs += [parse_loop_spec(spec, "bw") + ("bw",) for spec in bandwidths]
+    if not specs:
+        raise MeasureError("no figure asked for")
+    columns = read_wrdata(path, sorted({v for _, vectors, _, _ in specs for v in vectors}), complex_data=True)
+    frequency = columns["scale"]
+    figures = {}
+    for figure, vectors, setting, kind in specs:
+        try:
+            if kind == "pm":
+                figures[figure] = worst([phase_margin(frequency, columns[v], setting)[1] for v in vectors])
+            else:
+                reference, unit = setting
+                figures[figure] = bandwidth(frequency, columns[vectors[0]], reference) / unit
+        except NoCrossing as error:
+            print(f"measure: {figure}: {error}, printed as {FAILED:g}", file=sys.stderr)
+            figures[figure] = FAILED
+    return figures
+
+
 # COMMAND LINE
 
 def main(argv=None):
@@ -249,9 +293,12 @@ def main(argv=None):
     noise = sub.add_parser("noise", help="noise bench: input-referred total and the main contributions")
     noise.add_argument("data")
 
-    loops = sub.add_parser("margin", help="phase margin of named loop gains; the worst of each group")
+    loops = sub.add_parser("loops", help="loops bench: phase margins and closed-loop bandwidths")
     loops.add_argument("data")
-    loops.add_argument("groups", nargs="+", help="figure=vector[,vector...]")
+    loops.add_argument("--pm", action="append", default=[], metavar="FIGURE=T[,T...][@HIGHEST]",
+                       help="worst phase margin of these return ratios, crossings up to HIGHEST Hz")
+    loops.add_argument("--bw", action="append", default=[], metavar="FIGURE=H@REFERENCE/UNIT",
+                       help="3 dB frequency of H above REFERENCE Hz, in units of UNIT Hz")
 
     args = parser.parse_args(argv)
     try:
@@ -262,16 +309,7 @@ def main(argv=None):
         elif args.command == "noise":
             figures = noise_figures(read_noise_summary(args.data))
         else:
-            groups = {}
-            for group in args.groups:
-                figure, _, vectors = group.partition("=")
-                if not figure or not vectors:
-                    raise MeasureError(f"bad group {group}")
-                groups[figure] = vectors.split(",")
-            columns = read_wrdata(args.data, sorted({v for vs in groups.values() for v in vs}), complex_data=True)
-            figures = {}
-            for figure, vectors in groups.items():
-                figures[figure] = worst([phase_margin(columns["scale"], columns[v])[1] for v in vectors])
+            figures = loop_figures(args.data, args.pm, args.bw)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -121,11 +121,20 @@ def test_silent_output_fails():
         measure.chain_figures(chain_columns(final_i=0.0, ripple=0.0), RELEASE, 0.0, PERIOD, 5e-9)
 
 
-@pytest.mark.parametrize("case", ["chain_short_row.txt", "chain_missing_column.txt", "chain_nan.txt"])
+@pytest.mark.parametrize("case", ["chain_short_row.txt", "chain_missing_column.txt", "chain_nan.txt",
+                                  "chain_backwards.txt"])
 def test_garbled_chain_files_fail(case):
     names = ["v(outip)", "v(outin)", "v(outqp)", "v(outqn)"]
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(os.path.join(CASES, case), names)
+
+
+def test_repeated_time_keeps_a_step():
+    names = ["v(outip)", "v(outin)", "v(outqp)", "v(outqn)"]
+    columns = measure.read_wrdata(os.path.join(CASES, "chain_repeated_time.txt"), names)
+    # A step of 2 V at 1 us: the mean over 0 to 2 us is 1 V of difference.
+    difference = columns["v(outip)"] - columns["v(outin)"]
+    assert measure.interval_mean(columns["scale"], difference, 0.0, 2e-6) == pytest.approx(1.0)
 
 
 def test_missing_file_fails():
@@ -203,12 +212,72 @@ def test_worst_takes_the_lower_margin_in_either_order(order):
     assert measure.worst(list(order)) == 40.0
 
 
-def test_bandwidth_of_a_low_pass_and_a_high_pass():
+def test_bandwidth_of_a_low_pass():
     frequency = np.logspace(0, 8, 801)
     low = 1 / (1 + 1j * frequency / 2.5e6)
-    high = (1j * frequency / 1e3) / (1 + 1j * frequency / 1e3)
-    assert measure.bandwidth(frequency, low, "lowpass") == pytest.approx(2.5e6, rel=0.01)
-    assert measure.bandwidth(frequency, high, "highpass") == pytest.approx(1e3, rel=0.01)
+    assert measure.bandwidth(frequency, low, 1.0) == pytest.approx(2.5e6, rel=0.01)
+
+
+def test_bandwidth_of_a_band_pass_is_taken_above_the_reference():
+    # A TIA with a DC loop: high-pass at 1 kHz, low-pass at 2.5 MHz, read from 150 kHz up.
+    frequency = np.logspace(0, 8, 801)
+    s = 1j * frequency
+    band = (s / 1e3) / (1 + s / 1e3) / (1 + s / 2.5e6)
+    assert measure.bandwidth(frequency, band, 150e3) == pytest.approx(2.5e6, rel=0.01)
+
+
+def test_bandwidth_without_a_corner_fails():
+    frequency = np.logspace(0, 6, 61)
+    with pytest.raises(measure.MeasureError):
+        measure.bandwidth(frequency, np.ones_like(frequency), 1.0)
+
+
+def write_loop_file(path, frequency, vectors):
+    with open(path, "w") as handle:
+        handle.write(" frequency " + " ".join(f"{name} {name}" for name in vectors) + "\n")
+        for index, value in enumerate(frequency):
+            row = [value] + [part for gain in vectors.values() for part in (gain[index].real, gain[index].imag)]
+            handle.write(" ".join(f"{item:.9e}" for item in row) + "\n")
+
+
+@pytest.mark.parametrize("order", [("t_a", "t_b"), ("t_b", "t_a")])
+def test_loop_figures_take_the_worst_margin_in_either_order(tmp_path, order):
+    frequency = np.logspace(0, 9, 901)
+    gains = {"t_a": two_pole_loop(frequency, 1e4, 100.0, 1e6), "t_b": two_pole_loop(frequency, 1e4, 100.0, 3e6)}
+    path = tmp_path / "loops.txt"
+    write_loop_file(path, frequency, {name: gains[name] for name in order})
+    figures = measure.loop_figures(str(path), [f"pm_deg={order[0]},{order[1]}"], [])
+    expected = measure.phase_margin(frequency, gains["t_a"])[1]
+    assert figures["pm_deg"] == pytest.approx(expected)
+    assert expected < measure.phase_margin(frequency, gains["t_b"])[1]
+
+
+def test_loop_figures_bound_the_crossing(tmp_path):
+    # A DC loop whose amplifier crosses unity again near 10 MHz: the bound picks the loop's own crossing.
+    frequency = np.logspace(0, 8, 801)
+    s = 2j * math.pi * frequency
+    dc_loop = 24 * (1 + s * 0.6e-3) / (s ** 2 * 3e-6)
+    bumped = dc_loop * np.where(frequency > 5e6, 1e4, 1.0)
+    assert measure.phase_margin(frequency, bumped)[0] > 5e6
+    path = tmp_path / "loops.txt"
+    write_loop_file(path, frequency, {"t_dc": bumped, "z_tia": 1 / (1 + s / (2 * math.pi * 2e6))})
+    figures = measure.loop_figures(str(path), ["dc_pm_deg=t_dc@1e5"], ["bw_mhz=z_tia@1e3/1e6"])
+    assert figures["dc_pm_deg"] == pytest.approx(measure.phase_margin(frequency, dc_loop)[1], abs=0.01)
+    assert figures["bw_mhz"] == pytest.approx(2.0, rel=0.01)
+
+
+@pytest.mark.parametrize("spec", ["pm_deg", "pm_deg=", "=t_a", "pm_deg=t_a@fast"])
+def test_bad_loop_requests_fail(tmp_path, spec):
+    frequency = np.logspace(0, 6, 61)
+    path = tmp_path / "loops.txt"
+    write_loop_file(path, frequency, {"t_a": two_pole_loop(frequency, 1e3, 10.0, 1e5)})
+    with pytest.raises(measure.MeasureError):
+        measure.loop_figures(str(path), [spec], [])
+
+
+def test_loop_figures_need_a_request(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.loop_figures(str(tmp_path / "loops.txt"), [], [])
 
 
 def test_garbled_loop_file_fails():
@@ -256,3 +325,13 @@ def test_noise_groups_follow_the_instance_path():
 def test_bad_noise_summaries_fail(case):
     with pytest.raises(measure.MeasureError):
         measure.noise_figures(measure.read_noise_summary(os.path.join(CASES, case)))
+
+
+def test_loop_without_a_crossing_prints_a_failing_figure(tmp_path):
+    frequency = np.logspace(0, 6, 61)
+    path = tmp_path / "loops.txt"
+    write_loop_file(path, frequency, {"t_a": 0.5 / (1 + 1j * frequency / 1e3),
+                                      "t_b": two_pole_loop(frequency, 1e3, 10.0, 1e5)})
+    figures = measure.loop_figures(str(path), ["pm_deg=t_b,t_a", "good_deg=t_b"], [])
+    assert figures["pm_deg"] == measure.FAILED
+    assert figures["good_deg"] > 0

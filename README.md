@@ -27,15 +27,15 @@ RESULTS_TABLE
 ## Running it
 
 The project needs these tools, all present on the machine image: ngspice 45 with the IHP
-SG13G2 kit under `$PDK_ROOT`, Icarus Verilog (for the sequencer under ngspice's d_cosim),
-Python 3 with numpy and pytest, and `signoff`, the project's sign-off command. `signoff` judges
-every row of `signoff/ketlia.limits.toml` at each corner. Only a run whose last line is
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
-`signoff/pending`.
+SG13G2 kit under `$PDK_ROOT`, Icarus Verilog (the sequencer runs inside ngspice through
+d_cosim), Python 3 with numpy and pytest, and `signoff`, the project's sign-off command.
+`signoff run` holds every row of `signoff/ketlia.limits.toml` at each corner and prints a
+verdict as its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+that failed stands in `signoff/pending`, which `make test` prints at the end.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the sequencer for d_cosim and simulates the whole chain at typical, printing its figures |
+| `make` | builds the sequencer for d_cosim and simulates the whole chain at typical, printing its figures (about 15 minutes) |
 | `make test` | runs the pytest tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 `.ci/run` installs what is missing and calls `make test`.

@@ -1,6 +1,6 @@
 # Post-amplifier and demodulators
 
-The back end takes the TIA output (VTIA) against the filtered reference (VREF), amplifies the difference by 20 in a fully differential post-amplifier, and hands it to two double-balanced passive demodulators driven by the I and Q clocks. Each demodulator ends in an RC filter per output. Both cells are hand-written SPICE in `circuit/postamp.sp` and `circuit/demod.sp`.
+The back end takes the TIA output (VTIA) against the buffered reference (VREFB), amplifies the difference by 20 in a fully differential post-amplifier, and hands it to two double-balanced passive demodulators driven by the I and Q clocks. Each demodulator ends in an RC filter per output. Both cells are hand-written SPICE in `circuit/postamp.sp` and `circuit/demod.sp`.
 
 ## Post-amplifier
 
@@ -9,7 +9,7 @@ The amplifier is a two-stage Miller OTA with resistive feedback. The first stage
 | Port | Function |
 |---|---|
 | INP | from VTIA |
-| INN | from VREF |
+| INN | from VREFB (see below) |
 | OUTP, OUTN | differential output, OUTP - OUTN = 20 x (INN - INP) |
 | VREFB | output common-mode reference |
 | IB_POST | 5 uA sunk by the bias cell |
@@ -49,7 +49,7 @@ Because the filter carries no DC current into a capacitive load, its DC gain is 
 
 ## Benches
 
-- `benches/backend.sp` drives the post-amplifier and both demodulators as in the chain. INP comes from 1.6 V plus the test signal through 100 ohm, INN from 1.6 V through 10 Mohm with 25 pF, and VREFB is 1.6 V. The clocks are ideal 150 kHz pulses with 2 ns edges through 200 ohm, and CLKQ lags by a quarter period. Three transients of 40 periods (no signal, in phase, quadrature, each 2.4 mV peak, the TIA output for 10 nA) are read as the mean over the last whole period. A signal in phase with CLKI is applied as a falling VTIA, so the I output is positive.
+- `benches/backend.sp` drives the post-amplifier and both demodulators as in the chain. INP comes from 1.6 V plus the test signal through 100 ohm, and INN and VREFB both come from 1.6 V, as INN takes VREFB in the macro. The clocks are ideal 150 kHz pulses with 2 ns edges through 200 ohm, and CLKQ lags by a quarter period. Three transients of 40 periods (no signal, in phase, quadrature, each 2.4 mV peak, the TIA output for 10 nA) are read as the mean over the last whole period. A signal in phase with CLKI is applied as a falling VTIA, so the I output is positive.
 - `benches/dev/postamp_loops.sp` opens the differential loop at both summing nodes and the CMFB loop between the CMFB diode and the load gates. Each loop gain comes from a voltage and a current injection combined as in Tian's method ("Striving for small-signal stability", IEEE Circuits and Devices Magazine, 2001). The combination was checked on a one-pole circuit with a known return ratio. The demodulators are in place with static clocks.
 
 ## Results (schematic, tt)
@@ -94,7 +94,7 @@ At ss_cold and ff_hot the backend bench gives gain_i of 12.760 and 12.737, I/Q m
 
 ## Known issues
 
-- The DC current into INN is not small in the chip. Once the DC loop holds VTIA at VREF, the post-amplifier's own offset (1.0 mV rms, from the 30 samples) appears as 21 x that at the output, and half of it drives a current of about 4.3 nA rms through Rin + Rf into INN. Through a 10 Mohm VREF filter resistor this moves VREF by about 43 mV rms. The shift builds up after FS_REF release, when the filter resistor is switched back in, and it is far beyond the 40 uV that the wake-up budget allows there. The 10 Mohm in the backend bench hides most of it, because there INP does not follow INN. We recommend feeding INN from a low-impedance copy of VREF (VREFB, or a second buffer). The buffer's noise reaches the input only divided by Rf, about 0.04 pA/rtHz for 10 nV/rtHz. The alternative inside the amplifier is a CMFB that holds OUTN rather than the average at VREFB, which shifts the output common mode by half the differential offset.
+- INN takes VREFB in the macro, not the filtered VREF. With INN on VREF, the post-amplifier's own offset (1.0 mV rms, from the 30 samples) appears as 21 x that at the output, and half of it drives about 4.3 nA rms through Rin + Rf into INN. Through the 10 Mohm VREF filter resistor that moves VREF by about 43 mV rms after FS_REF falls, far beyond the 40 uV that the wake-up budget allows. VREFB's noise reaches the input only divided by Rf, about 0.04 pA/rtHz for 10 nV/rtHz. The results above were taken with INN on a 10 Mohm and 25 pF stand-in for VREF, before this change.
 - The post-amplifier and the INN source impedance rotate the signal by about 0.9 degrees at 150 kHz in this bench (the Q output shows -1.6% of the I output, and -3.7% at ff_hot). The rotation is common to I and Q, so it costs about 0.01% of transimpedance and nothing in I/Q match.
 - The bench clocks are ideal, so the offset and I/Q figures leave out the level shifters' duty error and skew. Those will dominate both figures once the level shifters are in place.
 

@@ -1,0 +1,72 @@
+# Chain integration
+
+The top netlist `circuit/ketlia.sp` connects the five leaf cells and the sequencer. The sequencer
+runs in ngspice through d_cosim and Icarus, compiled by `make rtl` into
+`build/rtl/sequencer.vvp`. Its one input vector is {PORB_D, PD, CLKI} and its output vector is
+{FS_LOOP, FS_REF}, both most significant bit first in the instance's port lists. The outputs
+drive the FS_REF and FS_LOOP level shifters through bridges at VDDD levels.
+
+| Net | From | To |
+|---|---|---|
+| PD, CLKI, CLKQ | pins (VDDD) | level shifters, and PD and CLKI also to the sequencer |
+| PORB_D | bias (VDDD down-shifter) | sequencer reset |
+| FS_REF, FS_LOOP | sequencer (VDDD) | level shifters, then bias and frontend |
+| PDX_H, PDXB_H | bias | frontend, postamp |
+| VREF | bias (filtered) | TIA, integrators, reducers |
+| VREFB | bias (buffer) | postamp INN and CMFB reference, parked capacitor plates |
+| VTAP | bias (string tap) | park amplifier gate |
+
+## Sequencer
+
+`rtl/sequencer.sv` holds FS_REF and FS_LOOP high while PD is high or PORB_D is low, with
+asynchronous assertion. The release passes through two flops on CLKI, and a counter then counts
+CLKI rising edges.
+
+| Parameter | Value | Effect |
+|---|---|---|
+| REF_CYCLES | 6 | FS_REF falls on the 6th counted edge (8 edges after the release) |
+| LOOP_CYCLES | 16 | FS_LOOP falls on the 16th counted edge (18 edges, about 120 us after the release) |
+
+The counter stops once FS_LOOP has fallen. If CLKI stops, the loop stays in fast-settle.
+
+## Testbench
+
+`benches/harness.sp` holds what the `chain` and `supply` benches share. IREF is sunk by a kit
+NMOS mirror of 8/16 um devices fed with 10 uA. The detector is 15 kohm with 5 pF, returned to a
+source 1.5 V above VREF. That VREF comes from a replica bias cell that stays powered from its own
+supply, so the chain can start from a settled power-down without a second run. Clocks and PD come
+from VDDD sources with 2 ns edges through 200 ohm, and each output carries 10 pF.
+
+The chain releases PD at 20.5 us and runs to 500 us. `scripts/measure.py chain` takes the mean of
+each output over every CLKI period, takes the last ten periods as final after checking them
+against the ten before (0.3%), and reports the end of the first period from which the I output
+stays within 1% of final.
+
+## Design failures
+
+- Sequencer counting two edges per clock edge. The adc_bridge had a band between in_low and
+  in_high, so each edge passed through x, which Icarus took as a second rising edge. FS_REF fell
+  after four counted cycles instead of six. The bridges now switch at one threshold, VDDD/2.
+- Post-amplifier current into the filtered VREF. The post-amplifier's offset (about 1 mV rms)
+  appears 21 times at its outputs and drives about 4 nA rms through its INN input resistor. Into
+  the 10 Mohm VREF filter that is tens of millivolts. INN now takes VREFB, the buffered copy.
+- Park current 2% above the detector bias. The bench's IREF mirror of 4/2 um devices gave
+  10.37 uA, because its output sits 1.3 V above its diode. VREF and the park current followed.
+  The bench mirror now uses 8/16 um devices (10.02 uA).
+- Park current 1.3% off from the string. R_DC had its own length for 10 kohm, while VTAP comes from
+  a string of other 10 kohm units. The park current is 5 units of string current over R_DC, so
+  R_DC is now one string unit (2 x 76.6 um), and the ratio holds at every corner.
+- DC operating points of the front end. Newton's method and its stepping fail on the DC loop. The
+  `noise` and `loops` benches take their operating point from a pseudo-transient (`optran`), which
+  must be long enough for int2 to slew to its park level. A detector source changed with `alter`
+  after a first operating point broke the second one. The noise bench now sets it with
+  `alterparam` and `reset`.
+- Fast-settle window too short for the park residual. The DC loop's fast-settle time constant is
+  about 17 us, and the park level leaves a residual of up to a few hundred millivolts at VTIA when
+  FS_REF falls. With FS_LOOP falling 4 cycles after FS_REF, the residual was still tens of
+  millivolts at release and took the normal loop's 0.4 ms tail to clear. The chain at tt gave
+  wake_us of 154, 140 and 221 us for LOOP_CYCLES of 10, 16 and 20 (the run with 10 stopped at
+  323 us on a time-step failure, so its figure rests on a shorter final window). LOOP_CYCLES is
+  now 16.
+- Chain run time. The whole macro takes about 15 to 20 CPU minutes a corner for 500 us, at about
+  10 Newton iterations a time point. The chain was shortened from 650 to 500 us.

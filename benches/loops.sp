@@ -22,7 +22,7 @@ vpdb PDB_H 0 {vdd}
 .subckt loop_normal IIN DET TIAD TIAL I1D I1L I2D I2L R1D R1L VREF VREFB PD_H PDB_H VDDA VSSA
 xota VREF IIN TIAD ibt PD_H PDB_H VDDA VSSA tia_ota
 xrf IIN TIAL VSSA rppd w=1u l=934u b=0
-xcf IIN TIAL cap_cmim w=13.4u l=13.4u
+xcf IIN TIAL cap_cmim w=12.1u l=12.1u
 rdet IIN DET 15k
 cdet IIN DET 5p
 xpost TIAL VREFB postp postn VREFB ibp PD_H PDB_H VDDA VSSA postamp
@@ -70,7 +70,7 @@ ibr2 ibr2 VSSA 2u
 .subckt loop_fast IIN DET TIAD TIAL I1D I1L I2D I2L R1D R1L VREF VREFB PD_H PDB_H VDDA VSSA
 xota VREF IIN TIAD ibt PD_H PDB_H VDDA VSSA tia_ota
 xrf IIN TIAL VSSA rppd w=1u l=934u b=0
-xcf IIN TIAL cap_cmim w=13.4u l=13.4u
+xcf IIN TIAL cap_cmim w=12.1u l=12.1u
 rdet IIN DET 15k
 cdet IIN DET 5p
 xpost TIAL VREFB postp postn VREFB ibp PD_H PDB_H VDDA VSSA postamp
@@ -151,13 +151,7 @@ xdc IIND VREF TIAN TIAN I1N I1N I2N I2N TIAN RDL VREF VREFB PD_H PDB_H VDDA 0 lo
 vpdc RDL TIAN dc 0 ac 0
 ipdc 0 TIAN dc 0 ac 0
 
-* The fast-settle copy only finds its operating point by a transient, so it stays unpowered
-* until the normal-mode runs are done and then gets two runs of its own.
-evddf VDDF 0 VDDA 0 0
-edetf DETF 0 VREF 0 0
-vpdf PDF_H 0 0
-evpdbf PDBF_H 0 VDDA 0 0
-xfast IINF DETF TIAF TIAF I1F I1F I2F I2F TIAF RFL VREF VREFB PDF_H PDBF_H VDDF 0 loop_fast
+xfast IINF VREF TIAF TIAF I1F I1F I2F I2F TIAF RFL VREF VREFB PD_H PDB_H VDDA 0 loop_fast
 vpfast RFL TIAF dc 0 ac 0
 ipfast 0 TIAF dc 0 ac 0
 
@@ -195,6 +189,30 @@ cpost_ip post_ip 0 10p
 cpost_in post_in 0 10p
 cpost_qp post_qp 0 10p
 cpost_qn post_qn 0 10p
+
+* A second copy takes the common-mode injection, so both loops are measured in the same runs.
+ipostcm_bias postcm_ib 0 dc 5u
+vpostcm_tia postcm_tia 0 1.6
+rpostcm_tia postcm_tia postcm_inp 100
+xpostcm_fbp postcm_inp postcm_sump postcm_outp 0 postamp_feedback
+xpostcm_fbn VREFB postcm_sumn postcm_outn 0 postamp_feedback
+xpostcm_ota postcm_gp postcm_gn postcm_outp postcm_outn VREFB postcm_cmout postcm_cmctl postcm_ib PD_H PDB_H VDDA 0 postamp_ota
+cwire_postcmcm_sump postcm_sump 0 50f
+cwire_postcmcm_sumn postcm_sumn 0 50f
+cwire_postcmcm_outp postcm_outp 0 100f
+cwire_postcmcm_outn postcm_outn 0 100f
+vprobecmp postcm_gp postcm_sump dc 0 ac 0
+vprobecmn postcm_gn postcm_sumn dc 0 ac 0
+iprobecmp 0 postcm_sump dc 0 ac 0
+iprobecmn 0 postcm_sumn dc 0 ac 0
+vprobecm postcm_cmctl postcm_cmout dc 0 ac 0
+iprobecm 0 postcm_cmout dc 0 ac 0
+xpostcm_demi postcm_outp postcm_outn postcm_ip postcm_in VDDA 0 VDDA 0 demod
+xpostcm_demq postcm_outp postcm_outn postcm_qp postcm_qn 0 VDDA VDDA 0 demod
+cpostcm_ip postcm_ip 0 10p
+cpostcm_in postcm_in 0 10p
+cpostcm_qp postcm_qp 0 10p
+cpostcm_qn postcm_qn 0 10p
 
 * VREFB BUFFER LOOP
 * The string is rebuilt in the bias cell's rppd units, so VREF and the cascode bias follow the
@@ -234,12 +252,14 @@ alter vpint1 acmag=1
 alter vpint2 acmag=1
 alter vpint2z acmag=1
 alter vpdc acmag=1
+alter vpfast acmag=1
 alter vpred1 acmag=1
 alter vpred2 acmag=1
 alter vpbuf_light acmag=1
 alter vpbuf_parked acmag=1
 alter @vprobep[acmag] = 1
 alter @vproben[acmag] = -1
+alter @vprobecm[acmag] = 1
 ac dec 40 1 1g
 
 * CURRENT INJECTION
@@ -248,50 +268,27 @@ alter vpint1 acmag=0
 alter vpint2 acmag=0
 alter vpint2z acmag=0
 alter vpdc acmag=0
+alter vpfast acmag=0
 alter vpred1 acmag=0
 alter vpred2 acmag=0
 alter vpbuf_light acmag=0
 alter vpbuf_parked acmag=0
 alter @vprobep[acmag] = 0
 alter @vproben[acmag] = 0
+alter @vprobecm[acmag] = 0
 alter iptia acmag=1
 alter ipint1 acmag=1
 alter ipint2 acmag=1
 alter ipint2z acmag=1
 alter ipdc acmag=1
+alter ipfast acmag=1
 alter ipred1 acmag=1
 alter ipred2 acmag=1
 alter ipbuf_light acmag=1
 alter ipbuf_parked acmag=1
 alter @iprobep[acmag] = 1
 alter @iproben[acmag] = -1
-ac dec 40 1 1g
-
-* FAST-SETTLE AND COMMON-MODE, VOLTAGE INJECTION
-alter iptia acmag=0
-alter ipint1 acmag=0
-alter ipint2 acmag=0
-alter ipint2z acmag=0
-alter ipdc acmag=0
-alter ipred1 acmag=0
-alter ipred2 acmag=0
-alter ipbuf_light acmag=0
-alter ipbuf_parked acmag=0
-alter @iprobep[acmag] = 0
-alter @iproben[acmag] = 0
-alter iin acmag=0
-alter evddf gain=1
-alter evpdbf gain=1
-alter edetf gain=1
-alter vpfast acmag=1
-alter @vprobec[acmag] = 1
-ac dec 40 1 1g
-
-* FAST-SETTLE AND COMMON-MODE, CURRENT INJECTION
-alter vpfast acmag=0
-alter @vprobec[acmag] = 0
-alter ipfast acmag=1
-alter @iprobec[acmag] = 1
+alter @iprobecm[acmag] = 1
 ac dec 40 1 1g
 
 * RETURN RATIOS
@@ -318,15 +315,15 @@ let t_red1 = (tv*ti - 1)/(tv + ti + 2)
 let tv = -ac1.v(g2d)/ac1.v(g2l)
 let ti = -(1 + ac2.vpred2#branch)/ac2.vpred2#branch
 let t_red2 = (tv*ti - 1)/(tv + ti + 2)
-let tv = -ac3.v(tiaf)/ac3.v(rfl)
-let ti = -(1 + ac4.vpfast#branch)/ac4.vpfast#branch
+let tv = -ac1.v(tiaf)/ac1.v(rfl)
+let ti = -(1 + ac2.vpfast#branch)/ac2.vpfast#branch
 let t_fast = (tv*ti - 1)/(tv + ti + 2)
 let tv = -(ac1.v(post_sump) - ac1.v(post_sumn))/(ac1.v(post_gp) - ac1.v(post_gn))
 let iy = -(ac2.vprobep#branch - ac2.vproben#branch)
 let ti = (2 - iy)/iy
 let t_post = (tv*ti - 1)/(tv + ti + 2)
-let tv = -ac3.v(post_cmout)/ac3.v(post_cmctl)
-let iy = -ac4.vprobec#branch
+let tv = -ac1.v(postcm_cmout)/ac1.v(postcm_cmctl)
+let iy = -ac2.vprobecm#branch
 let ti = (1 - iy)/iy
 let t_cmfb = (tv*ti - 1)/(tv + ti + 2)
 let tv = -ac1.v(buf_out_light)/ac1.v(buf_inn_light)

@@ -45,7 +45,7 @@ set num_threads=1
 
 * The DC loop's integrators defeat Newton's method, so every operating point comes from a 10 ms
 * pseudo-transient.
-optran 1 1 1 1u 10m 0
+optran 1 1 1 100n 10m 0
 op
 let vdet_new = v(vref) + 1.5
 alterparam vdet_dc = $&vdet_new

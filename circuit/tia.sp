@@ -36,5 +36,5 @@ xmofffirst first PD_H VSSA VSSA sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6
 .subckt tia IIN VTIA VREF IB_TIA PD_H PDB_H VDDA VSSA
 xota VREF IIN VTIA IB_TIA PD_H PDB_H VDDA VSSA tia_ota
 xrf IIN VTIA VSSA rppd w=1u l=934u b=0 ; 240 kohm
-xcf IIN VTIA cap_cmim w=13.4u l=13.4u ; 0.27 pF, pole at 2.5 MHz
+xcf IIN VTIA cap_cmim w=12.1u l=12.1u ; 0.22 pF, pole at 3 MHz, so the closed loop keeps 1.5 MHz at ss_cold
 .ends

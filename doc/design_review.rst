@@ -25,7 +25,8 @@ First review
      - Each reducer has a 1:N stage followed by a 1:1 mirror, so current enters the summing node
        when its input is above VREF, as with the resistor it replaces.
      - ``loops`` (dcloop_pm_deg, dcloop_fast_pm_deg) and ``chain`` after release, every corner.
-       The planted fault ``tests/faults/inverting_reducer.patch`` must fail dcloop_stability.
+       The planted fault ``tests/faults/inverting_reducer.patch`` gave -123 deg at tt. It joins the
+       configuration once dcloop_stability is measured at every corner (pending).
    * - R2
      - The TIA drives about 80 kohm with a noise gain of about 37. With 1.2 mS its gain is about
        100 and Zt falls under 2.0 Mohm.

@@ -48,7 +48,7 @@ PD_H pulls every PMOS mirror gate to VDDA and every NMOS mirror gate and output-
 
 ## Results (schematic, tt)
 
-The benches stand in for the bias cell with ideal VREF = VREFB = 1.6 V, VTAP = 0.6 V and 5 uA sinks on IB_TIA and IB_DCL. The loops bench loads VTIA with one 150 kohm rppd to VREF in place of the post-amplifier.
+These first figures were taken with Cf = 0.27 pF and R_DC of its own length, before the changes listed under Design failures. The benches stand in for the bias cell with ideal VREF = VREFB = 1.6 V, VTAP = 0.6 V and 5 uA sinks on IB_TIA and IB_DCL. The loops bench then loaded VTIA with one 150 kohm rppd to VREF in place of the post-amplifier; it now carries the `postamp` cell, and its figures for this revision are in doc/integration.md.
 
 | Figure | Value | Target |
 |---|---|---|
@@ -90,10 +90,9 @@ with a developer configuration that lists `frontend` and the two benches. The TI
 ## Open points
 
 - The DC operating point of the loops bench does not converge by Newton iteration. ngspice falls back to a 2 ms pseudo-transient, and the bench takes about 8 minutes. The TIA, int1 and DC-loop copies run at 0 uA, where the small-signal loops are the same, because the copies with 100 uA need longer to settle. Whether int2's copy at 100 uA had fully settled was not checked.
-- The loops bench still uses a 150 kohm stand-in for the post-amplifier, and the benches use ideal references instead of the `bias` cell.
+- The dcloop and loops benches use ideal references instead of the `bias` cell.
 - With an ideal VTAP of 0.6 V the park current is 91 uA at ss_cold (R_DC is 10.96 kohm), so VTIA is railed when park is released and the bench needs about 2.5 ms to settle. The real VTAP tracks rppd.
-- The closed loop in fast-settle has a time constant of about 17 us (417 us in normal mode). FS_LOOP falls 27 us after FS_REF, so a residual of more than about 3.5 mV at VTIA when park is released is not within 0.6 mV at release. A 0.6% mismatch between the park current and the detector bias already gives 140 mV. This needs a larger F, a longer fast-settle phase or a closer park level.
-- The TIA bandwidth misses 1.5 MHz at ss_cold. The TIA margin of 110 deg leaves room for a smaller Cc or a larger Cf pole.
+- The closed loop in fast-settle has a time constant of about 17 us (417 us in normal mode). A 0.6% mismatch between the park current and the detector bias gives 140 mV at VTIA when park is released. The sequencer now keeps the loop fast for 10 cycles after FS_REF falls (doc/integration.md).
 - The fast-settle margin at ff_hot was not found. Its copy relies on the pseudo-transient operating point, which has not been checked at that corner.
 - Systematic reducer offset is 0.29 nA for x10 (2.9 mV at VTIA) and 0.05 nA for x100. Mismatch is not run yet.
 - int2 noise, corners and the real bias cell and post-amplifier in the benches are not run yet.
@@ -104,3 +103,5 @@ with a developer configuration that lists `frontend` and the two benches. The TI
 - Reducer bias cancellation without matched Vds. The x10 reducer had 1.2 nA of systematic offset (12 mV at VTIA). The replica follower and the VREF cascodes bring it to 0.29 nA.
 - int1 with the 2 kohm nulling resistor. Its output stage's 1/gm is 8.5 kohm, so the Miller zero stayed in the right half plane and the margin was 44.6 deg. A single 10 kohm resistor for both integrators then broke int2, whose loop gain flattened above the zero and lost its crossing. The resistor is now a parameter, 10 kohm for int1 and 2 kohm for int2, and int1 reaches 81 deg.
 - Reducer follower gate pulled to VDDA in power-down. The amplifier's input device then conducted backwards from the gate node into its tail, and each reducer drew 40 uA. The gate is now shorted to HOLD in power-down.
+- TIA bandwidth of 1.41 MHz at ss_cold with Cf = 0.27 pF, against 1.5 MHz, because wcs rppd and cmim lower the feedback pole to about 2.1 MHz and the OTA takes more. Cf is now 0.22 pF (pole at 3 MHz at tt), which gave 1.57 MHz at ss_cold and 1.78 MHz at tt in the loops bench, with the TIA margin still above 100 deg.
+- R_DC of its own length (77.12 um) against the bias string's 10 kohm units (76.6 um). The park current is five string units over R_DC, so the two must be the same unit. R_DC is now one string unit.

@@ -26,7 +26,7 @@ First review
        when its input is above VREF, as with the resistor it replaces.
      - ``loops`` (dcloop_pm_deg, dcloop_fast_pm_deg) and ``chain`` after release, every corner.
        The planted fault ``tests/faults/inverting_reducer.patch`` gave -123 deg at tt. It joins the
-       configuration once dcloop_stability is measured at every corner (pending).
+       configuration once its runs at the other corners are checked (pending).
    * - R2
      - The TIA drives about 80 kohm with a noise gain of about 37. With 1.2 mS its gain is about
        100 and Zt falls under 2.0 Mohm.

@@ -22,27 +22,28 @@ devices are sg13_hv MOS, rppd and cap_cmim, on 3.0 to 3.6 V and -40 to 85 C.
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), from `signoff sim` runs of the
-benches named in the table, at tt unless a corner is named. The chain, noise, supply and dcloop
-figures were taken with Cf = 0.27 pF, before Cf became 0.22 pF; the loops figures are from the
-current cells. `make test` writes the full table over every corner to
-`build/signoff/ketlia/spec/table.md`.
+All figures are from the schematic (no layout is drawn yet). They come from one run of `.ci/run`
+(`make test`) on a clean clone of revision 125ba70, whose cells and benches are those of this
+revision. A corner with no figure gave none in that run, for the reason given in
+`signoff/pending`. `make test` writes the full table to `build/signoff/ketlia/spec/table.md`.
 
-| Row | Specification's limit | Figure | Bench |
-|---|---|---|---|
-| Transimpedance, I output per peak in-phase current | 2.0 to 3.5 Mohm | 2.95 (tt), 2.69 (ff_hot) | `chain` |
-| Whole chain, magnitude of (I, Q) per peak current | 2.0 to 3.5 Mohm | 3.01 (tt), 2.74 (ff_hot) | `chain` |
-| Wake-up to the I output within 1% | at most 300 us | 140 (tt), 234 (ff_hot) | `chain` |
-| TIA output shift from 0 to 100 uA | within 100 mV | 0.02 (tt), -1.9 (ss_cold), -0.1 (ff_hot) mV | `dcloop` |
-| Input-referred noise at 150 kHz (estimate from .noise) | at most 3 pA/rtHz | 2.16 (tt), 1.80 (ss_cold), 2.51 (ff_hot) | `noise` |
-| Untrimmed offset referred to the input, 3 sigma of 30 samples | within 2 nA | 0.0016 | `backend` |
-| I/Q gain mismatch, 3 sigma of 30 samples (stretch) | within 0.5% | 0.013 | `backend` |
-| Active supply current, detector bias excluded | at most 1.1 mA | 0.88 | `supply` |
-| Power-down current, ff_hot | at most 2 uA | 0.31 | `supply` |
-| TIA closed-loop bandwidth | at least 1.5 MHz | 1.78 (tt), 1.57 (ss_cold) | `loops` |
-| DC-loop closed-loop bandwidth | 0.5 to 2 kHz | 1.02 (tt), 0.84 (ss_cold) | `loops` |
-| Phase margins (TIA, int1, int2, DC loop, fast DC loop, post-amplifier, CMFB, others) | at least 45 deg | 102, 81, 89, 72, 68, 68, 59, 78 (tt) | `loops` |
-| Bias and references within 5% after start-up | at most 50 us | 9.4 (tt), 10.8 (ss_cold), 8.0 (ff_hot) | `startup` |
+| Row | Specification's limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Transimpedance, I output per peak in-phase current (Mohm) | 2.0 to 3.5 | 2.96 | 3.21 | | `chain` |
+| Whole chain, magnitude of (I, Q) per peak current (Mohm) | 2.0 to 3.5 | 3.01 | 3.28 | | `chain` |
+| Wake-up to the I output within 1% (us) | at most 300 | 207 | 261 | | `chain` |
+| TIA output shift from 0 to 100 uA (mV) | within 100 | 0.02 | -1.94 | -0.10 | `dcloop` |
+| Input-referred noise at 150 kHz, an estimate from .noise (pA/rtHz) | at most 3 | | 1.80 | 2.51 | `noise` |
+| Untrimmed offset referred to the input, 3 sigma of 30 samples (nA) | within 2 | 0.0016 | | | `backend` |
+| I/Q gain mismatch, 3 sigma of 30 samples, stretch (%) | within 0.5 | 0.020 | | | `backend` |
+| Active supply current, detector bias excluded (mA) | at most 1.1 | 0.88 | | | `supply` |
+| Power-down current (uA) | at most 2 | | | 0.31 | `supply` |
+| TIA closed-loop bandwidth (MHz) | at least 1.5 | 1.78 | 1.57 | 2.05 | `loops` |
+| DC-loop closed-loop bandwidth (kHz) | 0.5 to 2 | 1.02 | 0.84 | 1.24 | `loops` |
+| Phase margin, TIA / int1 / int2 (deg) | at least 45 | 102 / 81 / 89 | 107 / 95 / 101 | 97 / 71 / 79 | `loops` |
+| Phase margin, DC loop / fast-settle (deg) | at least 45 | 72 / 68 | 72 / 69 | 72 / 92 | `loops` |
+| Phase margin, post-amplifier / CMFB / others (deg) | at least 45 | 68 / 59 / 78 | 71 / 63 / 79 | 66 / 55 / 78 | `loops` |
+| Bias and references within 5% after start-up (us) | at most 50 | 9.4 | 10.8 | 8.0 | `startup` |
 
 Rows not met and parts not built yet are listed in `signoff/pending`.
 
@@ -60,7 +61,9 @@ that failed stands in `signoff/pending`, which `make test` prints at the end.
 | `make` | builds the sequencer for d_cosim and simulates the whole chain at typical, printing its figures (about 15 minutes) |
 | `make test` | runs the pytest tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-`.ci/run` installs what is missing and calls `make test`.
+`.ci/run` installs what is missing and calls `make test`. On 8 cores the whole run took
+47 minutes, against an aim of 30. The chain at ss_cold (about 40 minutes) and the loops bench at
+ff_hot (about 28 minutes, started late) set that time.
 
 ## Layout of the repository
 

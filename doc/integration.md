@@ -70,3 +70,16 @@ stays within 1% of final.
   now 16.
 - Chain run time. The whole macro takes about 15 to 20 CPU minutes a corner for 500 us, at about
   10 Newton iterations a time point. The chain was shortened from 650 to 500 us.
+
+## Results of this revision
+
+One run of `.ci/run` on a clean clone of revision 125ba70 (schematic) gave the figures in the
+README's table. At tt the chain reads 2.96 Mohm in phase, 3.01 Mohm in magnitude and wakes in
+207 us, and at ss_cold 3.21 Mohm, 3.28 Mohm and 261 us. Every loops row is met at every corner.
+Two benches gave no figure at one corner each, and the rows concerned stand in
+`signoff/pending`:
+
+- `chain` at ff_hot stopped at 268 us with a time-step failure in the CLKI level shifter's latch.
+  The same corner ran to the end before Cf changed from 0.27 to 0.22 pF (2.69 Mohm, 234 us).
+- `noise` at tt stopped in its pseudo-transient operating point, which now takes 100 ns steps
+  because 1 us steps failed at ff_hot.

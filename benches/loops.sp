@@ -68,6 +68,10 @@ vfsrb FSRB_H 0 pwl(0 0 {t_ref} 0 {t_ref + 100n} {vdd})
 vfsl FSL_H 0 pwl(0 {vdd} {t_loop} {vdd} {t_loop + 100n} 0)
 vfslb FSLB_H 0 pwl(0 0 {t_loop} 0 {t_loop + 100n} {vdd})
 
+* A DC loop that leaves VTIA more than 0.25 V from VREF after 200 us is unstable, and the settling
+* transient stops there.
+bn_error n_error 0 v = abs(v(n_vtia) - v(n_vref))
+
 * PROBES
 * Tian's double injection at each break: vp* in series from driver to load, ip* into the driver.
 * Every probe is zero at DC, so the operating point is that of the joined macro.
@@ -386,14 +390,19 @@ else
 * Newton's method fails in power-down too, so the start comes straight from a short transient op.
   set loops_settled
   optran 0 0 0 0.1u 20u 0
-  save n_vtia n_vref n_int2 z_vtia z_vref z_int2 f_vtia f_vref f_int2 p_vtia p_vref p_int2 q_vtia q_vref q_int2
+  save n_error n_vtia n_vref n_int2 z_vtia z_vref z_int2 f_vtia f_vref f_int2 p_vtia p_vref p_int2 q_vtia q_vref q_int2
   let t_end = 2m
+  stop when time gt 200u when n_error gt 0.25
   tran 0.1u $&t_end 0 1u
+  delete all
+  let t_stopped = time[length(time) - 1]
   let t_drift = t_end - 100u
   foreach copy n z f p q
     let e = v({$copy}_vtia) - v({$copy}_vref)
     let e_end_{$copy} = e[length(e) - 1]
-    meas tran e_before_{$copy} find e at=$&t_drift
+    if t_stopped ge t_drift
+      meas tran e_before_{$copy} find e at=$&t_drift
+    end
     let int2_end_{$copy} = v({$copy}_int2)[length(e) - 1]
   end
   rusage time
@@ -403,22 +412,33 @@ else
 * run folder (run.sp) is read again with them, and its control block takes the branch above. A
 * listing of the deck can't stand in, because ngspice can't read back the model library's .if
 * lines in it.
+* The second reading adds a 1e15 ohm shunt on every node, for Newton's method alone: at ss_cold
+* the off switches leave nodes such as the parked C2 plates with almost no conductance, and
+* Newton's method then ends without convergence although no node moves by more than 1 uV between
+* its last two iterations. The shunt's 1e-15 S is far under any node's conductance at 1 Hz.
 
 * A DC loop that still moves VTIA by more than 1 mV in the last 100 us of normal mode, ten of its
 * time constants after release, or leaves it more than 200 mV from VREF, is taken as unstable: no
 * AC run is made, and the marker file makes dcloop_pm_deg a failing figure.
-  let swing_n = abs(e_end_n - e_before_n)
-  if swing_n gt 1m or abs(e_end_n) gt 0.2
-    echo "loops: the DC loop has not settled, VTIA moved $&swing_n V in 100 us"
-    let marker = swing_n + abs(e_end_n)
+  if t_stopped lt t_drift
+    echo "loops: the settling transient ended at $&t_stopped s with VTIA $&e_end_n V from VREF"
+    let marker = abs(e_end_n)
     echo "$&marker" > loops_unsettled.txt
   else
-    wrnodev loops_settled.ic
-    shell sed -n -e "s/^[.]ic /.nodeset /" -e "w loops_settled.ns" loops_settled.ic
-    echo ".include loops_settled.ns" > loops_tail.sp
-    echo ".END" >> loops_tail.sp
-    shell sed -n -e "/^[.]end$/d" -e "w loops_settled.sp" run.sp loops_tail.sp
-    source loops_settled.sp
+    let swing_n = abs(e_end_n - e_before_n)
+    if swing_n gt 1m or abs(e_end_n) gt 0.2
+      echo "loops: the DC loop has not settled, VTIA moved $&swing_n V in 100 us"
+      let marker = swing_n + abs(e_end_n)
+      echo "$&marker" > loops_unsettled.txt
+    else
+      wrnodev loops_settled.ic
+      shell sed -n -e "s/^[.]ic /.nodeset /" -e "w loops_settled.ns" loops_settled.ic
+      echo ".include loops_settled.ns" > loops_tail.sp
+      echo ".option rshunt=1e15" >> loops_tail.sp
+      echo ".END" >> loops_tail.sp
+      shell sed -n -e "/^[.]end$/d" -e "w loops_settled.sp" run.sp loops_tail.sp
+      source loops_settled.sp
+    end
   end
 end
 .endc

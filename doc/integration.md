@@ -93,9 +93,16 @@ Two benches gave no figure at one corner each, and the rows concerned stand in
   as a node set and solves the operating point by Newton alone from there.
 - The park transconductor's output floated while FS_REF was low, and Newton's method crawled on it
   at 0.1 mV per iteration. A small switch now holds it at VREFB while idle.
-- The noise bench's 10 ms pseudo-transient ends unsettled at ss_cold (VTIA 1.72 V below VREF in the CI runs at d8dadff and c7b9c6c),
-  and node sets from a settled transient did not converge there, unlike in the loops bench. The
-  bench now refuses such a point, so the ss_cold figure is missing (pending).
+- The noise bench's 10 ms pseudo-transient ended unsettled at ss_cold (VTIA 1.72 V below VREF in
+  the CI runs at d8dadff and c7b9c6c), and Newton's method from the node sets of the loops bench's
+  settled transient ended without convergence at ss_cold, although no node moved by more than
+  1 uV between its last two iterations. The cause is nodes with almost no conductance at -40 C
+  (the parked plates behind off switches). A 1e15 ohm shunt on every node in the second reading
+  only mends it. The noise bench now works as the loops bench does: a 2 ms transient through the
+  wake-up sequence, then node sets, the shunt and Newton's method, with the detector source moved
+  to VREF + 1.5 V by `alterparam`. At tt it gives 2.15712 pA/rtHz against 2.15713 from the
+  pseudo-transient (CI run at c7b9c6c), and its first pass takes 30 s at ss_cold instead of the
+  old bench's 30 minutes.
 - Transients with the bias cell stopped with 'timestep too small' about 8 us after PD fell, when
   the power-on timer flips its latch. Tighter step control (`trtol=1 chgtol=1e-16`) mended it in
   the loops and dcloop benches. Wire loads of a few fF on the bias cell's logic nodes made it worse

@@ -37,17 +37,17 @@ A reference buffer in front of the post-amplifier's INN gets its own driver and 
 Newton's method fails on this front end in every mode, and ngspice's transient op does not settle the DC loop, so the operating point is found in two passes within one ngspice run.
 
 1. A transient wakes all five copies as the sequencer does (PD falls at 2 us, FS_REF after 6 cycles, FS_LOOP after 20) and runs to 2 ms. Its start comes from a short transient op in power-down. The copies end in their own modes.
-2. Every node voltage at 2 ms is written as a node set (wrnodev), the deck that signoff wrote (run.sp) is read again with them, and the controls are set to their final levels. Newton's method alone, with gmin stepping, source stepping and the transient op switched off, then finds the operating point of each AC run. A Newton failure is an ngspice error and voids the run.
+2. Every node voltage at 2 ms is written as a node set (wrnodev), the deck that signoff wrote (run.sp) is read again with them and with a 1e15 ohm shunt on every node, and the controls are set to their final levels. Newton's method alone, with gmin stepping, source stepping and the transient op switched off, then finds the operating point of each AC run. A Newton failure is an ngspice error and voids the run.
 
 The bench prints, for each copy, VTIA - VREF and INT2 at the operating point, their distance from the transient's end (vtia_residual_*_uv, int2_residual_*_mv) and the drift of VTIA - VREF over the last 100 us of the transient (vtia_drift_*_uv). If any copy has a residual above 500 uV, an INT2 residual above 5 mV or a drift above 100 uV, no loop is measured, loops.txt is not written and the bench gives no figure.
+
+A DC loop that is unstable leaves VTIA on a rail. The settling transient stops as soon as VTIA is more than 0.25 V from VREF in the normal copy after 200 us (65 us after FS_LOOP's release), and the bench then writes the marker that fails dcloop_pm_deg. With the planted inverted reducer this happens at every corner, and the fault's rerun takes minutes instead of the 15 to 19 that the whole 2 ms at a rail took.
 
 The set-up details that this needed:
 
 - The control edges take 100 ns, and the bench sets `trtol=1`. With the default trtol and charge tolerance (and a shunt on every node) the settling transient stopped on a too small timestep at PD's fall (2.03 us at tt).
 - The park transconductor's output used to float while FS_REF was low, and Newton's method did not converge on it. A small switch in the front end now holds it at VREFB while idle.
-- A 1 Tohm shunt on every node, which mends the chain's power-down operating point, makes Newton's method fail in the second pass at every corner here, so this bench has none.
-
-At ss_cold Newton's method does not converge in the second pass, although the transient settles (VTIA moves 64 uV over the last 100 us of the normal copy). Gmin stepping in the second pass did not converge either, and a transient op there ended with VTIA 1.5 V off, so no loop is measured at ss_cold (pending).
+- At ss_cold Newton's method ended without convergence in the second pass after 2000 iterations, although no node moved by more than 1 uV between its last two iterations. The off switches leave nodes such as the parked C2 plates with almost no conductance at -40 C. A 1e15 ohm shunt on every node, added to the second reading only, mends it (Newton then takes 4 s); its 1e-15 S is far under any node's conductance at 1 Hz. A 1 Tohm shunt in both passes had made Newton's method fail at every corner.
 
 ## Results
 
@@ -66,7 +66,7 @@ Schematic, clean-clone CI run of `.ci/run` at d8dadff. The auxiliary figure is t
 | tia_bw_mhz | 1.77 | no figure | 2.04 |
 | dcloop_bw_khz | 1.00 | no figure | 1.23 |
 
-The C2 switch slip of the review has not been tried by hand yet.
+The C2 switch slip of the review was tried once by hand at tt (schematic, a scratch copy with the controls of xsw2sum swapped, not kept). The slip joins the parked C2 plates to SUM2 during fast-settle, while xsw2ref also holds them at VREFB, and leaves only the 4 pF fast part in normal mode. The settling transient stopped at 200 us with VTIA 1.59 V below VREF, so dcloop_pm_deg failed and dcloop_bw_khz gave no figure: the bench catches the slip.
 
 ## Design notes
 

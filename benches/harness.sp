@@ -27,8 +27,9 @@ xiref_out iref_pin iref_diode 0 0 sg13_hv_nmos w=8u l=16u as=2.4p ad=2.4p ps=16.
 * The bias source sits 1.5 V above VREF at every corner. A replica bias cell, always on and fed
 * from its own supply, gives this corner's VREF without running the chain twice.
 xreplica iref_rep 0 vdda_rep vdda_rep 0 vref_rep vrefb_rep vrefb_rep vdda_rep vdda_rep vdda_rep
-+ pdx_rep pdxb_rep porb_rep vddd vdda_rep 0 bias
++ pdx_rep pdxb_rep porb_rep vddd_rep vdda_rep 0 bias
 vdda_rep vdda_rep 0 {vdd}
+vddd_rep vddd_rep 0 {vddd}
 iref_rep iref_rep 0 dc 10u
 vdet_on det_on 0 pwl(0 1 {t_sleep} 1 {t_sleep + 1u} 0)
 bdet det_source 0 v = v(det_on) * (v(vref_rep) + 15k * {i_bias})

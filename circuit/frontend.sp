@@ -14,12 +14,14 @@ xp A ON A VDDA sg13_hv_pmos w={wp} l=0.45u as={wp*0.3u} ad={wp*0.3u} ps={2*wp+0.
 
 * PARK TRANSCONDUCTOR
 * Each source has its own 0.5 uA sink and the degeneration resistor joins the two sources, so no
-* bias flows in it. The output current is 2 (INP - INN) / (2/gm + R), about 0.9 uS, and reaches 1 uA
-* into int2's summing node at full steering.
+* bias flows in it. The output current is 2 (INP - INN) / (2/gm + R), about 0.5 uS, and reaches 1 uA
+* into int2's summing node at full steering. The resistor is rhigh, because the capacitance of an
+* rppd of the same value bypasses the degeneration above about 200 kHz and lifts the park loop's
+* gain where the TIA's phase falls.
 .subckt park_amp INP INN OUT NBIAS ON ONB VDDA VSSA
 xmina lefta INP srca VSSA sg13_hv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; NMOS pair, inputs at VREF
 xminb leftb INN srcb VSSA sg13_hv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xrdeg srca srcb VSSA rppd w=0.5u l=3940u b=0 ; 2 Mohm, wide linear range and low gm for the park loop inside the TIA
+xrdeg srca srcb VSSA rhigh w=0.5u l=1353u b=0 ; 4 Mohm, wide linear range and low gm for the park loop inside the TIA
 xmtaila srca NBIAS VSSA VSSA sg13_hv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; 0.5 uA
 xmtailb srcb NBIAS VSSA VSSA sg13_hv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmdioa lefta lefta VDDA VDDA sg13_hv_pmos w=2u l=10u as=0.6p ad=0.6p ps=4.6u pd=4.6u

@@ -17,6 +17,31 @@ xpostamp vtia vtia post_p post_n vrefb ib_post fsr_h fsrb_h pdx_h pdxb_h VDDA VS
 xdemod_i post_p post_n OUTIP OUTIN clki_h clkib_h VDDA VSSA demod
 xdemod_q post_p post_n OUTQP OUTQN clkq_h clkqb_h VDDA VSSA demod
 
+* WIRE LOADS
+* Estimates for routes across a macro of about 1 x 1 mm at 0.1 fF/um, the VTIA route kept short
+cwire_vtia vtia VSSA 30f
+cwire_post_p post_p VSSA 100f
+cwire_post_n post_n VSSA 100f
+cwire_clki clki_h VSSA 50f
+cwire_clkib clkib_h VSSA 50f
+cwire_clkq clkq_h VSSA 50f
+cwire_clkqb clkqb_h VSSA 50f
+cwire_fsr fsr_h VSSA 100f
+cwire_fsrb fsrb_h VSSA 100f
+cwire_fsl fsl_h VSSA 100f
+cwire_fslb fslb_h VSSA 100f
+cwire_pd pd_h VSSA 100f
+cwire_pdb pdb_h VSSA 100f
+cwire_pdx pdx_h VSSA 100f
+cwire_pdxb pdxb_h VSSA 100f
+cwire_vref vref VSSA 100f
+cwire_vrefb vrefb VSSA 100f
+cwire_ib_tia ib_tia VSSA 50f
+cwire_ib_dcl ib_dcl VSSA 50f
+cwire_ib_post ib_post VSSA 50f
+cwire_fs_ref fs_ref VSSA 10f
+cwire_fs_loop fs_loop VSSA 10f
+
 * SEQUENCER
 * The bridges switch at one threshold, half of VDDD. With a band between in_low and in_high an edge
 * passes through x, which Icarus takes as a second rising edge.

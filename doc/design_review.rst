@@ -26,9 +26,8 @@ First review
      - Each reducer has a 1:N stage followed by a 1:1 mirror, so current enters the summing node
        when its input is above VREF, as with the resistor it replaces.
      - ``loops`` (dcloop_pm_deg, dcloop_fast_pm_deg) and ``chain`` after release, every corner.
-       The planted fault ``tests/faults/inverting_reducer.patch`` gave -123 deg at tt. It is a
-       [[fault]] of ``signoff/ketlia.toml`` and stands in pending until the loops bench gives a
-       figure at ss_cold (see T8).
+       The planted fault ``tests/faults/inverting_reducer.patch`` is a [[fault]] of
+       ``signoff/ketlia.toml`` and fails dcloop_stability at every corner (see T8).
    * - R2
      - The TIA drives about 80 kohm with a noise gain of about 37. With 1.2 mS its gain is about
        100 and Zt falls under 2.0 Mohm.
@@ -170,7 +169,8 @@ the changed park and reducer plan, and Q1 to Q3 from the review of the tracking 
      - rows that could not fail on the cell they name
      - ``loops`` opens every loop on the cells at the driver and load pins that the parent joins,
        with the bias cell, the post-amplifier as load and the detector at 0 and 100 uA.
-     - ``loops``, every corner. The C2 switch slip was not tried by hand yet.
+     - ``loops``, every corner. The C2 switch slip, tried once by hand at tt, stopped the settling
+       transient with VTIA 1.59 V below VREF, so dcloop_pm_deg failed (doc/loops.md).
    * - T5
      - A tail that shrinks 15% between windows read as settled.
      - wake_up could pass while missed
@@ -181,7 +181,8 @@ the changed park and reducer plan, and Q1 to Q3 from the review of the tracking 
    * - T6
      - The park loop's stability was not shown.
      - verification gap
-     - aux_pm_deg includes the park loop at 0 and 100 uA.
+     - aux_pm_deg includes the park loop at 0 and 100 uA. It was the worst aux loop at ff_hot
+       (43.3 deg) until the park transconductor's degeneration became 4 Mohm of rhigh (P1).
      - ``loops`` aux_pm_deg, every corner
    * - T7
      - An open item with no colon left rows judged met.
@@ -191,9 +192,11 @@ the changed park and reducer plan, and Q1 to Q3 from the review of the tracking 
    * - T8
      - The inverting-reducer patch was never applied.
      - planted fault never applied
-     - A [[fault]] on the loops bench with fails = "spec:dcloop_stability".
-     - the faults check of ``signoff run``. The fault runs, but it can't be judged while the loops
-       bench gives no figure at ss_cold without it, so it stands in ``signoff/pending``.
+     - A [[fault]] on the loops bench with fails = "spec:dcloop_stability". The bench's settling
+       transient stops once VTIA is 0.25 V from VREF after 200 us, so the fault's rerun is short.
+     - the faults check of ``signoff run``: the settling transient stopped at 200 us with VTIA
+       1.59, 0.46 and 1.45 V below VREF at tt, ss_cold and ff_hot (schematic, ``signoff sim`` on a
+       patched copy)
    * - T9
      - The offset bench used ideal clocks and references.
      - offset row unproven
@@ -204,10 +207,11 @@ the changed park and reducer plan, and Q1 to Q3 from the review of the tracking 
      - The chain stopped at ff_hot and the noise bench failed at tt.
      - rows without a figure
      - The chain's power-down operating point failed Newton's method on nodes that hang on off
-       transistors; a 1 Tohm shunt on every node mends it. The noise bench gives a figure at tt.
-     - ``chain`` at ff_hot (2.66 Mohm, 261 us), ``noise`` at tt (2.16 pA/rtHz), both in the
-       clean-clone CI run at d8dadff. The noise bench's operating point at ss_cold is still
-       unsettled (pending).
+       transistors; a 1 Tohm shunt on every node mends it. The loops and noise benches take their
+       operating point by Newton's method from the node sets of a settled wake-up transient, with
+       a 1e15 ohm shunt on every node in that second pass, which Newton's method needs at ss_cold.
+     - ``chain`` at ff_hot (2.66 Mohm, 261 us, clean-clone CI run at d8dadff); ``noise`` at every
+       corner (2.16 pA/rtHz at tt, 1.80 at ss_cold); ``loops`` at every corner
    * - T11
      - 49% clock duty read the transimpedance 15% low.
      - blocks transimpedance with a real chip's clocks
@@ -224,8 +228,10 @@ the changed park and reducer plan, and Q1 to Q3 from the review of the tracking 
    * - P1
      - A plain park pair is either unstable or too slow.
      - blocks wake_up
-     - NMOS pair with split 0.5 uA tails and 2 Mohm between the sources, about 0.9 uS.
-     - ``loops`` aux_pm_deg, ``chain`` wake_us
+     - NMOS pair with split 0.5 uA tails and 4 Mohm of rhigh between the sources, about 0.5 uS.
+       The first cut's 2 Mohm of rppd gave 43.3 deg at ff_hot (doc/frontend.md).
+     - ``loops`` aux_pm_deg (park loop at 0 uA: 61.6 deg at ff_hot; aux_pm_deg 76.9 at tt and
+       77.5 at ss_cold), ``chain`` wake_us
    * - P2
      - Ten fast-settle cycles left VTIA millivolts off at release.
      - blocks wake_up at ss_cold on real parts

@@ -36,7 +36,7 @@ REDUCER_CORE = {
 }
 RED1 = {'ratio': 10, 'fingers': 10, 'unit': (4, 20), 'mirror': (6, 24), 'bias': (4, 16)}
 RED2 = {'ratio': 100, 'fingers': 20, 'unit': (2, 10), 'mirror': (2, 10), 'bias': (4, 4)}
-PARK = {'pair': (2, 2), 'tail': (1, 4), 'mirror': (2, 10), 'rdeg': (0.5, 3940, 80)}
+PARK = {'pair': (2, 2), 'tail': (1, 4), 'mirror': (2, 10), 'rdeg': (0.5, 1353, 30)}
 FRONT_RES = {'rdc': (2, 76.6, 2), 'track1': (1, 194, 4), 'track2': (1, 77.6, 2)}
 FRONT_CAPS = {'c1fast': 28.28, 'c1park': (69.28, 4), 'c2fast': 51.64, 'c2park': (73.03, 12),
               'czfast': 12.65, 'czpark': 61.97}
@@ -225,10 +225,10 @@ def dummy(row, kind, w, l, ng=1):
     mos(row, kind, w, l, ng, rail, rail, rail, rail)
 
 
-def rppd(row, w, length, segments, a, b):
+def rppd(row, w, length, segments, a, b, kind='rppd'):
     cell = row.cell
     unit = length / segments
-    device = pcell('rppd', {'w': f'{w}u', 'l': f'{unit:.4f}u', 'b': '0'})
+    device = pcell(kind, {'w': f'{w}u', 'l': f'{unit:.4f}u', 'b': '0'})
     pitch = w + 1.0
     x0 = row.x + 0.5
     for i in range(segments):
@@ -539,7 +539,7 @@ def resistor_rows(rows, red1, red2, park):
     rows.append(row)
     row = Row('park_res')
     w, length, segments = PARK['rdeg']
-    rppd(row, w, length, segments, *park)
+    rppd(row, w, length, segments, *park, kind='rhigh')
     rows.append(row)
 
 

@@ -18,7 +18,7 @@ devices are sg13_hv MOS, rppd and cap_cmim, on 3.0 to 3.6 V and -40 to 85 C.
    VREF +--[+      ]                                                           (INN: VTIA low-passed) ==> demod Q ==> RC ==> OUTQP/OUTQN
   CLKI, CLKQ, PD (1.2 V) --> level shifters --> demod clocks, PD_H;  sequencer (CLKI, PD, POR) --> FS_REF, FS_LOOP --> level shifters
   IREF --> gated bias: mirrors, POR, VREF (filtered, bypassed by FS_REF), VREFB (low impedance)
-  park (FS_REF): VTIA vs VREF --> gm 0.9 uS --> int2 summing node;  postamp INN: VTIA --> 1M/10p low-pass --> buffer
+  park (FS_REF): VTIA vs VREF --> gm 0.5 uS --> int2 summing node;  postamp INN: VTIA --> 1M/10p low-pass --> buffer
 ```
 
 ## Results

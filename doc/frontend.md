@@ -46,7 +46,8 @@ The switches in series with C2 are 20/40 um (NMOS/PMOS) because their thermal no
 
 With FSR_H high the park transconductor compares VTIA with VREF and drives int2's summing node through a transmission gate. The TIA, int2 and R_DC then form a single-integrator loop that finds int2's level for any detector current from 0 to 100 uA, and int2's own output stage sinks the bias. A switch across C1 makes int1 a follower of VREF at the same time.
 
-- The transconductor has an NMOS pair at VREF, one 0.5 uA sink at each source and a 2 Mohm rppd between the sources, so no bias flows in the resistor. Its gm is about 0.9 uS and it delivers up to 1 uA, so int2 slews at 0.25 V/us in fast-settle. The loop gain is 24 times the transconductor's because the TIA sits inside it, which is why the gm is kept this low.
+- The transconductor has an NMOS pair at VREF, one 0.5 uA sink at each source and a 4 Mohm rhigh between the sources, so no bias flows in the resistor. Its gm is about 0.5 uS and it delivers up to 1 uA, so int2 slews at 0.25 V/us in fast-settle. The loop gain is 24 times the transconductor's because the TIA sits inside it, which is why the gm is kept this low.
+- The first cut had 2 Mohm of rppd and missed the aux_stability row at ff_hot (park loop 43.3 deg at 0 uA). A longer rppd made it worse (3 Mohm: 29.0 deg), because the resistor's own capacitance, about 0.3 pF at each end for 3 Mohm, bypasses the degeneration above about 200 kHz and holds the loop gain above 0 dB out to 1.5 MHz, where the TIA's phase falls fast. rhigh has about a fifth of the area for the same value, so a larger resistor does lower the crossover. `loops` at ff_hot (schematic) gave for the park loop at 0 uA: rhigh 2 Mohm 26.2 deg (crossing near 1 MHz without the rppd's lead), 3 Mohm 47.0, 4 Mohm 61.6, 5 Mohm 72.8 deg. We took 4 Mohm, which crosses near 500 kHz.
 - Its bias gate is switched from the frontend's NMOS bias to VSSA when FSR_H falls, and a small switch holds its idle output at VREFB, so the node never floats.
 
 ## Power-down

@@ -75,6 +75,11 @@ bhold_q outqp outqn i = 1m * v(hold_q) * (v(outqp) - v(outqn))
 * off transistors. A 1 Tohm shunt on every node mends it.
 .option rshunt=1e12
 
+* Every shifter's input is low at the start, so each latch is given that state as a node set. Without
+* it Newton's method stopped on the PD shifter's latch in one mismatch sample at tt.
+.nodeset v(xls_pd.lata)={vdd} v(xls_pd.latb)=0 v(xls_clki.lata)={vdd} v(xls_clki.latb)=0
+.nodeset v(xls_clkq.lata)={vdd} v(xls_clkq.latb)=0 v(xls_fsref.lata)={vdd} v(xls_fsref.latb)=0
+
 .control
 set num_threads=1
 

@@ -202,7 +202,8 @@ the changed park and reducer plan, and Q1 to Q3 from the review of the tracking 
      - offset row unproven
      - ``backend`` clocks the demodulators through the level shifters and takes VREF, VREFB and
        IB_POST from the bias cell.
-     - ``backend``, 30 samples at tt
+     - ``backend``, 30 samples at tt: offset 0.0021 nA and I/Q mismatch 0.051% at 3 sigma, every
+       sample with a figure once the shifters' latches got node sets (``signoff sim``, schematic)
    * - T10
      - The chain stopped at ff_hot and the noise bench failed at tt.
      - rows without a figure

@@ -29,7 +29,11 @@ xiref_out iref_pin iref_diode 0 0 sg13_hv_nmos w=8u l=16u as=2.4p ad=2.4p ps=16.
 xreplica iref_rep 0 vdda_rep vdda_rep 0 vref_rep vrefb_rep vrefb_rep vdda_rep vdda_rep vdda_rep
 + pdx_rep pdxb_rep porb_rep vddd_rep vdda_rep 0 bias
 vdda_rep vdda_rep 0 {vdd}
-vddd_rep vddd_rep 0 {vddd}
+* The replica's VDDD comes through 10 ohm and 1 pF. Straight from an ideal source, whose branch
+* then carries only leakage, the chain at ff_hot stopped on a too small timestep at a CLKI edge.
+vddd_rep vddd_rep_source 0 {vddd}
+rddd_rep vddd_rep_source vddd_rep 10
+cddd_rep vddd_rep 0 1p
 iref_rep iref_rep 0 dc 10u
 vdet_on det_on 0 pwl(0 1 {t_sleep} 1 {t_sleep + 1u} 0)
 bdet det_source 0 v = v(det_on) * (v(vref_rep) + 15k * {i_bias})

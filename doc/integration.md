@@ -118,3 +118,14 @@ Two benches gave no figure at one corner each, and the rows concerned stand in
   and ff_hot. The extracted dcloop run now takes 2 to 3 minutes.
 - Matching the fast-settle transmission gates for equal NMOS and PMOS channel area made the release
   step worse (9.1 against 8.0 mV at tt), so the PMOS stays twice the NMOS.
+- The harness's replica bias cell first took the macro's VDDD source, so its leakage counted in the
+  supply figures. On a VDDD source of its own, whose branch then carries only leakage, the chain at
+  ff_hot stopped with 'timestep too small' at the CLKI edge at 87.7 us, the blamed node being that
+  source's branch. The same deck with the replica back on the macro's VDDD, or with 10 ohm and
+  1 pF between its own source and the cell, ran to 500 us and gave the figures of the shared
+  supply (2.661 Mohm, 260.5 us, schematic, ngspice on the run folder). The harness uses the
+  resistor and capacitor.
+- The top netlist carries estimated wire loads on the routes between cells (30 fF on VTIA, 50 to
+  100 fF on the clock, mode and reference lines). The chain at tt moved from 2.935 to 2.935 Mohm
+  and from 240.5 to 247.2 us, the latter mostly from the park transconductor's lower gm
+  (doc/frontend.md), which leaves VTIA 11 mV from VREF at the end of park instead of 6.

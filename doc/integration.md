@@ -126,6 +126,7 @@ Two benches gave no figure at one corner each, and the rows concerned stand in
   supply (2.661 Mohm, 260.5 us, schematic, ngspice on the run folder). The harness uses the
   resistor and capacitor.
 - The top netlist carries estimated wire loads on the routes between cells (30 fF on VTIA, 50 to
-  100 fF on the clock, mode and reference lines). The chain at tt moved from 2.935 to 2.935 Mohm
-  and from 240.5 to 247.2 us, the latter mostly from the park transconductor's lower gm
-  (doc/frontend.md), which leaves VTIA 11 mV from VREF at the end of park instead of 6.
+  100 fF on the clock, mode and reference lines). With them and the park transconductor's lower gm
+  (doc/frontend.md) together, the chain at tt stayed at 2.935 Mohm and woke in 247.2 us instead
+  of 240.5. The two changes were not run apart. The lower gm leaves VTIA 11 mV from VREF at the
+  end of park instead of 6 (loops bench, tt).

@@ -1,7 +1,7 @@
 .subckt reducer_amp VREF HOLD GATE BIAS VDDA VSSA
 xmtail tail BIAS VDDA VDDA sg13_hv_pmos w=4u l=8u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; 1 uA
-xmina load VREF tail VDDA sg13_hv_pmos w=10u l=2u as=3p ad=3p ps=20.6u pd=20.6u
-xminb GATE HOLD tail VDDA sg13_hv_pmos w=10u l=2u as=3p ad=3p ps=20.6u pd=20.6u
+xmina load VREF tail tail sg13_hv_pmos w=10u l=2u as=3p ad=3p ps=20.6u pd=20.6u ; own well at the tail, so VREF has no gate-to-well capacitance to VDDA
+xminb GATE HOLD tail tail sg13_hv_pmos w=10u l=2u as=3p ad=3p ps=20.6u pd=20.6u
 xmloada load load VSSA VSSA sg13_hv_nmos w=2u l=10u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmloadb GATE load VSSA VSSA sg13_hv_nmos w=2u l=10u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xcgate GATE VSSA cap_cmim w=26u l=26u ; 1 pF, dominant pole of the holding loop

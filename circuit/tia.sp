@@ -4,8 +4,11 @@
 xmref IB IB VDDA VDDA sg13_hv_pmos w=5u l=2u as=1.5p ad=1.5p ps=10.6u pd=10.6u ; 5 uA from the bias cell, unit of every PMOS source
 xmbiasp nbias IB VDDA VDDA sg13_hv_pmos w=5u l=2u as=1.5p ad=1.5p ps=10.6u pd=10.6u
 xmbiasn nbias nbias VSSA VSSA sg13_hv_nmos w=5u l=2u as=1.5p ad=1.5p ps=10.6u pd=10.6u
-xmcasn pcas nbias VSSA VSSA sg13_hv_nmos w=5u l=2u as=1.5p ad=1.5p ps=10.6u pd=10.6u
-xmcasp pcas pcas VDDA VDDA sg13_hv_pmos w=2.5u l=2u as=0.75p ad=0.75p ps=5.6u pd=5.6u ; low W/L so the sources keep 0.3 V of Vds
+xmcasp pcas IB VDDA VDDA sg13_hv_pmos w=5u l=2u as=1.5p ad=1.5p ps=10.6u pd=10.6u
+xmcasn pcas pcas VSSA VSSA sg13_hv_nmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; about 1.5 V at 5 uA
+* The cascode gates sit on a diode to VSSA, not to VDDA, so the folded nodes stay still when VDDA
+* moves. With the diode to VDDA, ripple on the folded nodes reached VREF and IIN through the input
+* pair's drain capacitance.
 
 * INPUT PAIR
 xmtail tail nbias VSSA VSSA sg13_hv_nmos w=250u l=2u ng=10 as=53p ad=47.5p ps=54.24u pd=3.8u ; 250 uA
@@ -15,8 +18,8 @@ xminp fold2 INP tail VSSA sg13_hv_nmos w=320u l=0.5u ng=16 as=65.2p ad=60.8p ps=
 * FOLDED BRANCH
 xmsrc1 fold1 IB VDDA VDDA sg13_hv_pmos w=145u l=2u ng=8 as=31.5375p ad=27.55p ps=39.73u pd=3.04u ; 145 uA, long L keeps its gm and noise low
 xmsrc2 fold2 IB VDDA VDDA sg13_hv_pmos w=145u l=2u ng=8 as=31.5375p ad=27.55p ps=39.73u pd=3.04u
-xmcas1 mirror pcas fold1 VDDA sg13_hv_pmos w=20u l=0.5u as=6p ad=6p ps=40.6u pd=40.6u
-xmcas2 first pcas fold2 VDDA sg13_hv_pmos w=20u l=0.5u as=6p ad=6p ps=40.6u pd=40.6u
+xmcas1 mirror pcas fold1 fold1 sg13_hv_pmos w=20u l=0.5u as=6p ad=6p ps=40.6u pd=40.6u ; own well at the source, so VDDA reaches the folded node through no body effect
+xmcas2 first pcas fold2 fold2 sg13_hv_pmos w=20u l=0.5u as=6p ad=6p ps=40.6u pd=40.6u
 xmmir1 mirror mirror VSSA VSSA sg13_hv_nmos w=10u l=1u as=3p ad=3p ps=20.6u pd=20.6u ; 20 uA
 xmmir2 first mirror VSSA VSSA sg13_hv_nmos w=10u l=1u as=3p ad=3p ps=20.6u pd=20.6u
 
@@ -28,7 +31,7 @@ xrz comp first VSSA rppd w=2u l=15.5u b=0 ; 2 kohm, moves the Miller zero into t
 
 * POWER-DOWN
 xmoffref IB PDB_H VDDA VDDA sg13_hv_pmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmoffcas pcas PDB_H VDDA VDDA sg13_hv_pmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmoffcas pcas PD_H VSSA VSSA sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmoffbias nbias PD_H VSSA VSSA sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmofffirst first PD_H VSSA VSSA sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 .ends

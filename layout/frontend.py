@@ -14,14 +14,14 @@ TIA = {
     'pair': (320, 0.5, 16), 'tail': (250, 2, 10), 'mirror': (10, 1), 'out': (60, 1, 6),
     'nbias': (5, 2), 'off': (1, 0.45),
     'source': (145, 2, 8), 'cascode': (20, 0.5), 'load': (120, 2, 8), 'pref': (5, 2),
-    'pcas': (2.5, 2),
+    'pcas': (1, 8),
     'rf': (1, 934, 20), 'rz': (2, 15.5, 1), 'cc': 40.8, 'cf': 12.1,
 }
 INTEGRATOR = {
     'pair': (160, 0.5, 8), 'tail': (80, 2, 4), 'mirror': (5, 1), 'out': (30, 1, 3),
     'nbias': (5, 2), 'off': (1, 0.45),
     'source': (50, 2, 4), 'cascode': (10, 0.5), 'load': (60, 2, 4), 'pref': (5, 2),
-    'pcas': (2.5, 2),
+    'pcas': (1, 8),
     'cc': (66.67, 3),
 }
 INT1_ZERO = (2, 77.12, 2)
@@ -292,16 +292,14 @@ def folded_pmos(row, sizes, ib, fold1, fold2, out, mirror, first, pcas, nbias):
     w, l, ng = sizes['load']
     pmos(row, w, l, out, ib, 'VDDA', ng=ng)
     w, l = sizes['cascode']
-    pmos(row, w, l, mirror, pcas, fold1)
-    pmos(row, w, l, first, pcas, fold2)
+    pmos(row, w, l, mirror, pcas, fold1, b=fold1)
+    pmos(row, w, l, first, pcas, fold2, b=fold2)
     w, l = sizes['pref']
     pmos(row, w, l, ib, ib, 'VDDA')
     pmos(row, w, l, nbias, ib, 'VDDA')
-    w, l = sizes['pcas']
-    pmos(row, w, l, pcas, pcas, 'VDDA')
+    pmos(row, w, l, pcas, ib, 'VDDA')
     w, l = sizes['off']
     pmos(row, w, l, ib, 'PDB_H', 'VDDA')
-    pmos(row, w, l, pcas, 'PDB_H', 'VDDA')
 
 
 def tia_rows(rows):
@@ -331,10 +329,12 @@ def tia_rows(rows):
     dummy(row, 'n', w, l)
     w, l = TIA['nbias']
     nmos(row, w, l, nbias, nbias, 'VSSA')
-    nmos(row, w, l, pcas, nbias, 'VSSA')
+    w, l = TIA['pcas']
+    nmos(row, w, l, pcas, pcas, 'VSSA')
     w, l = TIA['off']
     nmos(row, w, l, nbias, 'PD_H', 'VSSA')
     nmos(row, w, l, first, 'PD_H', 'VSSA')
+    nmos(row, w, l, pcas, 'PD_H', 'VSSA')
     rows.append(row)
 
     row = Row('tia_pmos')
@@ -374,10 +374,12 @@ def integrator_rows(rows, name, inn, out, ib, zero):
     nmos(row, w, l, first, mirror, 'VSSA')
     w, l = INTEGRATOR['nbias']
     nmos(row, w, l, nbias, nbias, 'VSSA')
-    nmos(row, w, l, pcas, nbias, 'VSSA')
+    w, l = INTEGRATOR['pcas']
+    nmos(row, w, l, pcas, pcas, 'VSSA')
     w, l = INTEGRATOR['off']
     nmos(row, w, l, nbias, 'PD_H', 'VSSA')
     nmos(row, w, l, first, 'PD_H', 'VSSA')
+    nmos(row, w, l, pcas, 'PD_H', 'VSSA')
     rows.append(row)
 
     row = Row(name + '_pmos')
@@ -455,8 +457,8 @@ def reducer_rows(rows, name, red_in, out, ib, gate, gate_d, sizes):
     pmos(row, w, l, tail, ib, 'VDDA')
     w, l = REDUCER_AMP['pair']
     interleave(row, 'ABBA', {
-        'A': lambda: pmos(row, w / 2, l, load, vref, tail),
-        'B': lambda: pmos(row, w / 2, l, gate_d, hold, tail),
+        'A': lambda: pmos(row, w / 2, l, load, vref, tail, b=tail),
+        'B': lambda: pmos(row, w / 2, l, gate_d, hold, tail, b=tail),
     }, lambda: dummy(row, 'p', w / 2, l))
     w, l = sizes['bias']
     interleave(row, 'ABRRBA', {

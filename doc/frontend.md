@@ -27,6 +27,7 @@ The TIA and both integrators use the same topology: an NMOS-input folded cascode
 - TIA output stage, 120 uA, six units of the bottom mirror so that the first stage sits balanced. Cc = 2.5 pF, Rz = 2 kohm.
 - int2 input pair, 160/0.5 um each at 40 uA (gm = 1 mS). The output stage idles at 60 uA and also sinks the 100 uA detector bias. Cc = 20 pF in three instances, Rz = 2 kohm.
 - int1 is the same cell at a tenth of the bias. Its output stage has 1/gm of about 8.5 kohm, so it is given `lzero` for Rz = 10 kohm.
+- The cascode gates sit on an NMOS diode to VSSA (1/8 um, about 1.5 V at 5 uA), fed by a PMOS copy of IB, and each cascode has its own well at its source. Both keep the folded nodes still when VDDA moves (doc/supply.md). The folding sources keep at least 0.55 V at ss_cold, and int1's input pair 0.46 V of Vds at ff_hot (schematic, settled normal mode).
 
 ## Current reducer
 
@@ -34,6 +35,7 @@ A 1 Mohm rppd runs from the input to a node (HOLD) that is held at VREF. HOLD ca
 
 - A small PMOS-input amplifier (1 uA) drives the follower gate. Because the follower adds no gain, the holding loop has a single dominant pole at the 1 pF gate capacitor.
 - The follower has its own well at HOLD. With its body at VDDA its gate sat at 0.24 V.
+- The amplifier's input pair has its own well at its tail, so that VREF sees no gate-to-well capacitance to VDDA.
 - Cascodes with their gates at VREF give the divider unit and the cancelling unit the same Vds. The replica follower does the same for the two bias sources.
 - Reducer 2 carries 2 uA, which covers inputs from 0 V to VDDA. Reducer 1 carries 0.6 uA, because the bias that it divides and then cancels sets its offset current, and that offset times 10 Mohm sets VTIA - VREF. Its units are 4/20 um (NMOS) and 6/24 um (PMOS mirror), and its bias sources 4/16 um. Its input range is then about 0.6 V either side of VREF, which only limits int1's slew during fast-settle.
 - Reducer 2's diode and replica are 20 fingers of 10 um, not 100 of 2 um, to keep the drawn device count down. Its offset moves only int1's output.

@@ -3,7 +3,7 @@ SEQUENCER := build/rtl/sequencer.vvp
 JOBS ?= $(shell nproc)
 comma := ,
 
-.PHONY: all chain test pytest signoff rtl layout clean records duty wake-bias ripple vtia-mismatch wake-mismatch
+.PHONY: all chain test pytest signoff rtl layout clean records duty wake-bias ripple supply-rejection vtia-mismatch wake-mismatch
 
 all: chain
 
@@ -61,7 +61,7 @@ define record
 	mv build/records/$(3).md doc/records/$(3).md
 endef
 
-records: duty wake-bias ripple vtia-mismatch
+records: duty wake-bias ripple supply-rejection vtia-mismatch
 
 duty: $(SEQUENCER)
 	$(call record,signoff/ketlia.toml,chain,duty,--corner tt$(comma)ss_cold --at duty=0.49$(comma)0.51,$(CHAIN_FIGURES),Chain with 49% and 51% clock duty at the pins)
@@ -71,6 +71,9 @@ wake-bias: $(SEQUENCER)
 
 ripple: $(SEQUENCER)
 	$(call record,signoff/ketlia.toml,chain,ripple,--corner tt$(comma)ss_cold --at ripple=0$(comma)10m,$(CHAIN_FIGURES),Chain with 10 mV of VDDA ripple at 150 kHz in phase with CLKI)
+
+supply-rejection:
+	$(call record,records/supply.toml,rejection,supply-rejection,--corner tt$(comma)ss_cold,vtia_na_per_mv$(comma)post_na_per_mv$(comma)vtia_uv_per_mv$(comma)post_uv_per_mv$(comma)vref_uv_per_mv$(comma)zt_kohm$(comma)zpost_mohm,VDDA to VTIA and to the post-amplifier output at 150 kHz$(comma) referred to the input)
 
 vtia-mismatch:
 	$(call record,records/mismatch.toml,dcloop,vtia-mismatch,--corner tt$(comma)ss_cold --samples 30,vtia0_mv$(comma)vtia1_mv$(comma)release0_mv$(comma)release1_mv,VTIA - VREF over 30 mismatch samples)

@@ -218,9 +218,11 @@ the changed park and reducer plan, and Q1 to Q3 from the review of the tracking 
    * - T12
      - 10 mV of VDDA ripple at 150 kHz moved the I output by 20 mV.
      - blocks use next to a modulated source
-     - Not cut yet. A split-supply run found the paths (below).
-     - ``make ripple`` (doc/records/ripple.md, schematic): 10 mV at 150 kHz still moves the I
-       output by 21 mV at tt and ss_cold (pending)
+     - Cut in the blocks (doc/supply.md): the cascode gates of the TIA and both integrators sit
+       on a diode to VSSA, and the cascodes and the reducer amplifiers' input pairs have wells of
+       their own. The rest comes through the fast-settle switches on SUM2 (pending).
+     - ``make supply-rejection`` (doc/records/supply-rejection.md, schematic, AC at 150 kHz):
+       0.140 nA per mV at tt and 0.122 at ss_cold referred to the input, from 0.715 and 0.659
    * - P1
      - A plain park pair is either unstable or too slow.
      - blocks wake_up

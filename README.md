@@ -56,8 +56,10 @@ judged while the loops bench has no figure at ss_cold.
 
 Records outside CI, on the schematic: doc/records/wake-bias.md (`make wake-bias`, wake-up at 0, 50
 and 100 uA, all within 261 us at tt and ss_cold), doc/records/duty.md (`make duty`, 49% and 51%
-clock duty, not settled by 500 us) and doc/records/ripple.md (`make ripple`, 10 mV of VDDA ripple
-at 150 kHz moves the I output by 21 mV, about 7 nA referred to the input).
+clock duty, not settled by 500 us), doc/records/ripple.md (`make ripple`, 10 mV of VDDA ripple
+at 150 kHz in the whole chain) and doc/records/supply-rejection.md (`make supply-rejection`, VDDA
+at 150 kHz to VTIA and to the post-amplifier output, 0.14 nA per mV referred to the input at tt
+and 0.12 at ss_cold, doc/supply.md).
 
 Rows not met and parts not built yet are listed in `signoff/pending`.
 
@@ -76,7 +78,7 @@ that failed stands in `signoff/pending`, which `make test` prints at the end.
 | `make` | builds the sequencer for d_cosim and simulates the whole chain at typical, printing its figures (about 12 minutes) |
 | `make test` | runs the pytest tests, draws the front end (`make layout`), then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make layout` | draws the front end with KLayout from the kit's PCells into build/layout/frontend.gds |
-| `make duty`, `make wake-bias`, `make ripple`, `make vtia-mismatch`, `make wake-mismatch` | records too long for CI, written to doc/records/ |
+| `make duty`, `make wake-bias`, `make ripple`, `make supply-rejection`, `make vtia-mismatch`, `make wake-mismatch` | records outside CI, written to doc/records/ |
 
 `.ci/run` installs what is missing and calls `make test`. The two configurations run at once,
 `frontend.toml` on 3 cores beside `ketlia.toml` on 8. The clean-clone run at revision c7b9c6c took

@@ -27,7 +27,7 @@ Each device row reads its sizes from one dictionary at the top of the script (TI
 | Reducer divide unit | in the middle of its diode (diode split in two halves), dummies at both ends |
 | Reducer cancel unit | in the middle of the replica diode, dummies at both ends |
 | Reducer bias, replica bias and reference | half-width units in ABRRBA order, dummies at the ends |
-| Reducer amplifier pair | ABBA with end dummies |
+| Reducer amplifier pair | ABBA with end dummies, each unit in a well of its own at the tail |
 | Park pair | AB with end dummies |
 | Rf, R_DC, R_in, R_deg, tracking resistors | equal straight segments side by side, joined in series on Metal1 |
 | C1 and C2 parked arrays | equal units in rows, with a dummy MIM strip (8 um wide, full height) at each row end |

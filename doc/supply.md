@@ -13,7 +13,7 @@ records it at tt and ss_cold (doc/records/supply-rejection.md).
 | VTIA per mV of ripple (uV) | 33.6 | 31.8 | 172 | 172 |
 | VREF per mV of ripple (uV) | 0.29 | 0.29 | 8.0 | 7.6 |
 
-Both columns come from the schematic and the same bench (records/supply_rejection.sp, through
+All four columns come from the schematic and the same bench (records/supply_rejection.sp, through
 records/supply.toml). The cut columns are the record's run, and the columns before the cut are a
 run of the same bench on a copy of the previous revision (b3778aa). The cut lowers the figure 5.1
 times at tt and 5.4 times at ss_cold. Most of what is left comes through the fast-settle switches

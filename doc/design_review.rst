@@ -222,7 +222,9 @@ the changed park and reducer plan, and Q1 to Q3 from the review of the tracking 
        on a diode to VSSA, and the cascodes and the reducer amplifiers' input pairs have wells of
        their own. The rest comes through the fast-settle switches on SUM2 (pending).
      - ``make supply-rejection`` (doc/records/supply-rejection.md, schematic, AC at 150 kHz):
-       0.140 nA per mV at tt and 0.122 at ss_cold referred to the input, from 0.715 and 0.659
+       0.140 nA per mV at tt and 0.122 at ss_cold referred to the input, from 0.715 and 0.659;
+       ``make ripple`` (doc/records/ripple.md): the I output moves by 4.1 mV at tt and 3.9 mV at
+       ss_cold, from 21 mV (pending)
    * - P1
      - A plain park pair is either unstable or too slow.
      - blocks wake_up

@@ -139,10 +139,15 @@ figure has not been run at ff_hot or on the extracted layout.
 ## The whole chain
 
 `make ripple` (doc/records/ripple.md, schematic) runs the chain with 10 mV at 150 kHz on VDDA in
-phase with CLKI. Before the cut the I output ended at -6.2 mV at tt and -5.0 mV at ss_cold instead
-of 14.7 and 16.0 mV, a shift of 21 mV, about 7 nA referred to the input (0.7 nA per mV of ripple),
-and it still moved by 0.4% to 1% between the last two clock periods, so the measurement gave no
-figure.
+phase with CLKI. After the cut the I output ends 4.1 mV lower at tt and 3.9 mV lower at ss_cold
+than without ripple (zt_mohm 2.123 against 2.935, and 2.43 against 3.20, at 5 nA of signal). That
+is 1.38 and 1.20 nA referred to the input, 0.138 and 0.120 nA per mV, in line with the AC record.
+Before the cut the shift was 21 mV (0.7 nA per mV), and the output had not settled by the end of
+the run.
+
+With the ripple on, the I output comes within 1% of its final value only at 327 us at tt and
+341 us at ss_cold (240 and 200 us without it), past the 300 us of the wake-up row. That row is run
+without ripple, and why the ripple slows the settling was not looked into.
 
 ## Design failures
 

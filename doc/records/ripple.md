@@ -4,7 +4,7 @@ Made by `signoff sim signoff/ketlia.toml chain --schematic --corner tt,ss_cold -
 
 | Case | zt_mohm | zmag_mohm | wake_us | residual_i_pct | Note |
 |---|---|---|---|---|---|
-| ss_cold_ripple_0.0 | 3.2 | 3.225 | 213.8 | 0.0009508 |  |
-| ss_cold_ripple_10m | no figure | no figure | no figure | no figure | measure: output not settled: last windows -0.00498235 and -0.00493155 |
-| tt_ripple_0.0 | 2.935 | 2.947 | 240.5 | 0.0005116 |  |
-| tt_ripple_10m | no figure | no figure | no figure | no figure | measure: output not settled: last windows -0.00623484 and -0.00621049 |
+| ss_cold_ripple_0.0 | 3.2 | 3.225 | 200.5 | 0.0006716 |  |
+| ss_cold_ripple_10m | 2.43 | 2.447 | 340.5 | 0.03973 |  |
+| tt_ripple_0.0 | 2.935 | 2.947 | 240.5 | 0.0005334 |  |
+| tt_ripple_10m | 2.123 | 2.13 | 327.2 | 0.01587 |  |

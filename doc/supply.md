@@ -133,8 +133,12 @@ ss_cold was not run, so the 1/8 um diode stays.
 
 About 0.12 nA per mV at tt (0.10 at ss_cold) still comes through the switches and dummies on
 SUM2, their PMOS wells at VDDA and their NMOS gates on FSLB_H, through int2 and R_DC. Cutting it
-means changing those switches or what drives their gates, which this change does not do. The
-figure has not been run at ff_hot or on the extracted layout.
+means changing those switches or what drives their gates, which this change does not do.
+
+At ff_hot the same bench gives 0.165 nA per mV to VTIA and 0.163 to the post-amplifier output,
+from 0.785 and 0.783 before the cut (single runs of `signoff sim records/supply.toml rejection
+--schematic --corner ff_hot` on this revision and on the copy of b3778aa), 4.8 times lower. The
+record itself covers tt and ss_cold only. Nothing has been run on the extracted layout.
 
 ## The whole chain
 
@@ -146,7 +150,7 @@ Before the cut the shift was 21 mV (0.7 nA per mV), and the output had not settl
 the run.
 
 With the ripple on, the I output comes within 1% of its final value only at 327 us at tt and
-341 us at ss_cold (240 and 200 us without it), past the 300 us of the wake-up row. That row is run
+341 us at ss_cold (240 and 200 us without it, where the record before the cut had 240 and 214 us), past the 300 us of the wake-up row. That row is run
 without ripple, and why the ripple slows the settling was not looked into.
 
 ## Design failures

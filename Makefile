@@ -3,7 +3,7 @@ SEQUENCER := build/rtl/sequencer.vvp
 JOBS ?= $(shell nproc)
 comma := ,
 
-.PHONY: all chain test pytest signoff rtl layout clean records duty wake-bias ripple vtia-mismatch wake-mismatch
+.PHONY: all chain test pytest signoff rtl layout clean records duty wake-bias ripple vtia-mismatch wake-mismatch crossings
 
 all: chain
 
@@ -77,6 +77,20 @@ vtia-mismatch:
 
 wake-mismatch: $(SEQUENCER)
 	$(call record,records/mismatch.toml,chain,wake-mismatch,--corner tt$(comma)ss_cold --samples 30,$(CHAIN_FIGURES),Chain wake-up over 30 mismatch samples)
+
+# Slow and cold is the locked ss_cold. The other crossings are defined in records/crossings.toml.
+CROSSINGS := ss_cold,ss_hot,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs
+CROSSING_BENCHES := loops,dcloop,backend,startup
+
+crossings:
+	mkdir -p doc/records
+	-signoff sim records/crossings.toml $(subst $(comma), ,$(CROSSING_BENCHES)) $(RECORD_VIEW) -j $(JOBS) \
+	  --samples 0 --corner $(CROSSINGS) --out build/records/crossings
+	python3 scripts/crossings.py build/records/crossings records/crossings.toml --benches $(CROSSING_BENCHES) \
+	  --corners $(CROSSINGS) --title "Block benches at the crossing corners" \
+	  --command "signoff sim records/crossings.toml $(subst $(comma), ,$(CROSSING_BENCHES)) $(RECORD_VIEW) --samples 0 --corner $(CROSSINGS)" \
+	  > build/records/crossings.md
+	mv build/records/crossings.md doc/records/crossings.md
 
 clean:
 	rm -rf build

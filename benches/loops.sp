@@ -416,6 +416,7 @@ else
     wrnodev loops_settled.ic
     shell sed -n -e "s/^[.]ic /.nodeset /" -e "w loops_settled.ns" loops_settled.ic
     echo ".include loops_settled.ns" > loops_tail.sp
+    echo ".option rshunt=1e15" >> loops_tail.sp
     echo ".END" >> loops_tail.sp
     shell sed -n -e "/^[.]end$/d" -e "w loops_settled.sp" run.sp loops_tail.sp
     source loops_settled.sp

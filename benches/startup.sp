@@ -42,6 +42,11 @@ cload_pdx PDX_H 0 500f
 cload_pdxb PDXB_H 0 500f
 cload_porb PORB_D 0 20f
 
+* At ss, -40 C with bcs passives the run stops with 'timestep too small' at PDB_H while the PD
+* shifter's latch flips on the VDDD ramp (VDDD near 0.9 V). The tighter truncation-error
+* tolerance carries it through.
+.option trtol=1
+
 .control
 set num_threads=1
 save v(VDDA) v(VDDD) v(PD) v(PD_H) v(FSR_H) v(CLK) v(CLK_H) v(CLKB_H) v(VREF) v(VREFB) v(PDX_H) v(PORB_D) i(vsense_tia) i(vsense_dcl) i(vsense_post) i(vdda) i(vddd)

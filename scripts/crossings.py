@@ -189,7 +189,7 @@ def main(argv=None):
         return 1
 
     print(f"# {args.title}\n")
-    print(f"Made by `{args.command}`. Each figure that a row judges shows whether it meets that row's "
+    print(f"Written by scripts/crossings.py (`make crossings`) from the run of `{args.command}`. Each figure that a row judges shows whether it meets that row's "
           "limit. A case without a figure gave none in that run, for the reason listed below its table.\n")
     if misses:
         print("| Bench | Case | Figure | Row | Verdict |\n|---|---|---|---|---|")

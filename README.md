@@ -57,7 +57,10 @@ judged while the loops bench has no figure at ss_cold.
 Records outside CI, on the schematic: doc/records/wake-bias.md (`make wake-bias`, wake-up at 0, 50
 and 100 uA, all within 261 us at tt and ss_cold), doc/records/duty.md (`make duty`, 49% and 51%
 clock duty, not settled by 500 us) and doc/records/ripple.md (`make ripple`, 10 mV of VDDA ripple
-at 150 kHz moves the I output by 21 mV, about 7 nA referred to the input).
+at 150 kHz moves the I output by 21 mV, about 7 nA referred to the input). doc/records/crossings.md
+(`make crossings`) holds the startup, dcloop, backend and loops benches at the crossing corners
+(doc/crossings.md). The TIA bandwidth misses at 85 C with wcs passives and the park loop misses at
+ff, 85 C and 3.0 V.
 
 Rows not met and parts not built yet are listed in `signoff/pending`.
 
@@ -77,6 +80,7 @@ that failed stands in `signoff/pending`, which `make test` prints at the end.
 | `make test` | runs the pytest tests, draws the front end (`make layout`), then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make layout` | draws the front end with KLayout from the kit's PCells into build/layout/frontend.gds |
 | `make duty`, `make wake-bias`, `make ripple`, `make vtia-mismatch`, `make wake-mismatch` | records too long for CI, written to doc/records/ |
+| `make crossings` | each block's shortest bench at the crossing corners of records/crossings.toml, written to doc/records/crossings.md (about 35 minutes with JOBS=2) |
 
 `.ci/run` installs what is missing and calls `make test`. The two configurations run at once,
 `frontend.toml` on 3 cores beside `ketlia.toml` on 8. The clean-clone run at revision c7b9c6c took
@@ -90,10 +94,10 @@ run is over the aim of 45 minutes.
 |---|---|
 | `circuit/` | one hand-written SPICE subcircuit a cell, and the top netlist `ketlia.sp` |
 | `layout/` | the KLayout script that draws `frontend` |
-| `records/` | the configuration of the mismatch records, outside CI |
+| `records/` | the configurations of the mismatch records and the crossing corners, outside CI |
 | `rtl/` | the wake-up sequencer and its d_cosim wrapper |
 | `benches/` | plain ngspice testbenches, one a figure group |
-| `scripts/` | `measure.py`, which turns the benches' waveforms and noise summaries into figures, `record.py`, which tabulates the records, and `layout_png.py` |
+| `scripts/` | `measure.py`, which turns the benches' waveforms and noise summaries into figures, `record.py`, which tabulates the records, `crossings.py`, which tabulates and judges the crossing runs, and `layout_png.py` |
 | `signoff/` | the locked limits, the two configurations (`ketlia.toml` of kind models, `frontend.toml` of kind analog for the drawn front end) and the pending list |
 | `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/` |
 | `doc/` | design notes, the design review table and the notes on design failures |

@@ -1,0 +1,79 @@
+# Crossing corners
+
+The locked corners pair slow transistors with -40 C, wcs passives and the lowest supply (ss_cold),
+and fast transistors with 85 C, bcs passives and the highest supply (ff_hot). Before the corners
+count as closed, each block's shortest bench is run once at the crossings of those ranges. The
+crossings are [[corner]] entries of records/crossings.toml, which includes signoff/ketlia.toml and
+adds no rows. Slow and cold is the locked ss_cold itself. Every other case moves one axis of a
+locked corner.
+
+| Case | MOS | VDDA (V) | VDDD (V) | Temperature (C) | rppd, cmim, HBT |
+|---|---|---|---|---|---|
+| ss_cold (locked) | ss | 3.0 | 1.08 | -40 | wcs |
+| ss_hot | ss | 3.0 | 1.08 | 85 | wcs |
+| ff_hot_3v0 | ff | 3.0 | 1.08 | 85 | bcs |
+| ss_cold_bcs | ss | 3.0 | 1.08 | -40 | bcs |
+| ff_hot_wcs | ff | 3.6 | 1.32 | 85 | wcs |
+
+At ff_hot_3v0 both supplies are at their lowest, so VDDD is 1.08 V. The kit's corner libraries
+give MOS only process sections (tt, ss, ff, sf, fs), and rppd, cmim and the HBT only typ, bcs and
+wcs. The diode library has tt, ss and ff and no bcs or wcs section. The macro holds no diode device,
+so that gap does not bear on these runs.
+
+## Benches
+
+| Bench | Blocks | Rows |
+|---|---|---|
+| `startup` | bias cell, level shifters | startup |
+| `dcloop` | front end, with the bias cell and the post-amplifier as load | dc_shift |
+| `backend` | post-amplifier, both demodulators, level shifters, bias cell | offset, iq_mismatch (stretch) |
+| `loops` | front end, bias cell, post-amplifier, demodulators | tia_bandwidth, dcloop_bandwidth, every stability row |
+
+The chain, noise and supply benches were not run at the crossings. `make crossings JOBS=2` runs
+the four benches at the five cases on the schematic and writes doc/records/crossings.md, where
+every figure is listed and each judged figure shows whether it meets its row's limit. A corner run
+has no mismatch, so the backend's offset and I/Q figures are nominal values held to limits that
+the specification sets on mean plus 3 sigma. The loops bench's second pass carries a 1e15 ohm
+shunt on every node, without which Newton's method fails at ss_cold.
+
+## Results
+
+Schematic, `make crossings JOBS=2` at 83fc3f2. Every row that these benches feed is met at every case except:
+
+| Row | Case | Figure | Limit |
+|---|---|---|---|
+| tia_bandwidth | ss_hot | 1.35 MHz | at least 1.5 |
+| tia_bandwidth | ff_hot_wcs | 1.39 MHz | at least 1.5 |
+| aux_stability | ff_hot_3v0 | 42.8 deg | at least 45 |
+
+The loops bench gave figures at ss_cold with the shunt in its second pass (TIA bandwidth 1.56 MHz,
+every phase margin 63 deg or more). At ss_hot the normal-mode copy's VTIA ended 495 uV from the
+operating point, just inside the bench's 500 uV bound, so that point was nearly refused.
+
+## Design failures
+
+- TIA bandwidth at 85 C with wcs passives. The closed-loop response is second order. Its natural
+  frequency is set by the TIA's gain-bandwidth over Rf and the input capacitance, and Rf Cf sets
+  its damping. At ss_cold and ff_hot only one of the two works against the bandwidth, but at 85 C
+  with wcs passives the input pair's weak-inversion gm is low and Rf Cf is 21% above typical at
+  once. The transistors' process barely matters (1.35 MHz at ss, 1.39 at ff). Cf was cut in copies
+  of two loops runs of `make crossings`, ss_hot and ff_hot_3v0 with its supplies raised to ff_hot's
+  (only the Cf line of cells.spice edited, schematic, nominal devices):
+
+  | Cf | ss_hot bandwidth | ss_hot TIA margin | ff_hot bandwidth | ff_hot TIA margin |
+  |---|---|---|---|---|
+  | 0.22 pF, 12.1 um square (now) | 1.35 MHz | 107 deg | 2.04 MHz | 98 deg |
+  | 0.18 pF, 11 um square | 1.51 MHz | 102 deg | 2.29 MHz | 93 deg |
+  | 0.15 pF, 10 um square | 1.67 MHz | 96 deg | 2.55 MHz | 88 deg |
+
+  The ff_hot figures at 0.22 pF come from the clean-clone CI run at c7b9c6c. The other phase
+  margins moved by 2 deg at most. Cf = 0.15 pF is the proposed fix. Cf stands in the drawn TIA, so
+  the change waits for the layout and for reruns of the chain, noise and loops benches at the
+  locked corners (pending).
+- Park loop at ff_hot_3v0. The park loop at 0 uA gives 42.8 deg (45.9 at 100 uA), the same loop that
+  misses at ff_hot (43.3 deg). The supply barely moves it. It waits for the park transconductor's
+  change (pending).
+- Start-up bench at ss_cold_bcs. The run stopped with 'timestep too small' at PDB_H at 19.4 us, while
+  the PD level shifter's latch flipped on the VDDD ramp (VDDD near 0.9 V). `trtol=1` in the bench,
+  as in the dcloop and loops benches, carries the run through the flip, and moved the locked
+  corners' start-up figures by under 0.1 us.

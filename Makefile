@@ -79,6 +79,7 @@ wake-mismatch: $(SEQUENCER)
 	$(call record,records/mismatch.toml,chain,wake-mismatch,--corner tt$(comma)ss_cold --samples 30,$(CHAIN_FIGURES),Chain wake-up over 30 mismatch samples)
 
 # Slow and cold is the locked ss_cold. The other crossings are defined in records/crossings.toml.
+# --samples 0 gives the backend one nominal run a corner in place of its 30 mismatch samples.
 CROSSINGS := ss_cold,ss_hot,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs
 CROSSING_BENCHES := loops,dcloop,backend,startup
 

@@ -120,16 +120,14 @@ def bench_table(bench, cases, rows):
         if name == bench:
             judged.setdefault(figure, []).append(row)
 
-    names = []
-    for figure in judged:
-        names.append(figure)
+    names = list(judged)
     for figures, _ in cases.values():
         for figure in figures:
             if figure not in names:
                 names.append(figure)
 
     corners = list(cases)
-    lines = [f"| Figure | Row | Limit | " + " | ".join(corners) + " |",
+    lines = ["| Figure | Row | Limit | " + " | ".join(corners) + " |",
              "|---" * (len(corners) + 3) + "|"]
     misses = []
     for figure in names:

@@ -29,7 +29,8 @@ so that gap does not bear on these runs.
 | `backend` | post-amplifier, both demodulators, level shifters, bias cell | offset, iq_mismatch (stretch) |
 | `loops` | front end, bias cell, post-amplifier, demodulators | tia_bandwidth, dcloop_bandwidth, every stability row |
 
-The chain, noise and supply benches were not run at the crossings. `make crossings JOBS=2` runs
+The noise and supply benches were not run at the crossings, and the chain was run once outside
+`make crossings` (below). `make crossings JOBS=2` runs
 the four benches at the five cases on the schematic and writes doc/records/crossings.md, where
 every figure is listed and each judged figure shows whether it meets its row's limit. A corner run
 has no mismatch, so the backend's offset and I/Q figures are nominal values held to limits that
@@ -49,6 +50,22 @@ Schematic, `make crossings JOBS=2` at 83fc3f2. Every row that these benches feed
 The loops bench gave figures at ss_cold with the shunt in its second pass (TIA bandwidth 1.56 MHz,
 every phase margin 63 deg or more). At ss_hot the normal-mode copy's VTIA ended 495 uV from the
 operating point, just inside the bench's 500 uV bound, so that point was nearly refused.
+
+The whole chain was run at the four new cases by `signoff sim records/crossings.toml chain
+--schematic --corner ss_hot,ff_hot_wcs` and the same with `ff_hot_3v0,ss_cold_bcs`, at 61f797a on
+the schematic. Every chain row is met. ss_cold is the locked corner's CI figure (clean-clone run at
+c7b9c6c).
+
+| Case | zt_mohm | zmag_mohm | wake_us |
+|---|---|---|---|
+| ss_cold | 3.20 | 3.23 | 214 |
+| ss_hot | 3.23 | 3.27 | 241 |
+| ff_hot_3v0 | 2.66 | 2.66 | 221 |
+| ss_cold_bcs | 2.62 | 2.62 | 207 |
+| ff_hot_wcs | 3.24 | 3.28 | 267 |
+
+The wcs passives set the transimpedance (Rf 10% high), so the crossings span 2.62 to 3.24 Mohm
+against 2.0 to 3.5. ff_hot_wcs wakes latest, 33 us inside the limit.
 
 ## Design failures
 

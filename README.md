@@ -59,7 +59,8 @@ and 100 uA, all within 261 us at tt and ss_cold), doc/records/duty.md (`make dut
 clock duty, not settled by 500 us), doc/records/ripple.md (`make ripple`, 10 mV of VDDA ripple
 at 150 kHz in the whole chain) and doc/records/supply-rejection.md (`make supply-rejection`, VDDA
 at 150 kHz to VTIA and to the post-amplifier output, 0.14 nA per mV referred to the input at tt
-and 0.12 at ss_cold, doc/supply.md).
+and 0.12 at ss_cold, doc/supply.md). doc/records/crossings.md (`make crossings`) holds the startup,
+dcloop, backend and loops benches at the crossing corners (doc/crossings.md).
 
 Rows not met and parts not built yet are listed in `signoff/pending`.
 
@@ -79,6 +80,7 @@ that failed stands in `signoff/pending`, which `make test` prints at the end.
 | `make test` | runs the pytest tests, draws the front end (`make layout`), then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make layout` | draws the front end with KLayout from the kit's PCells into build/layout/frontend.gds |
 | `make duty`, `make wake-bias`, `make ripple`, `make supply-rejection`, `make vtia-mismatch`, `make wake-mismatch` | records outside CI, written to doc/records/ |
+| `make crossings` | each block's shortest bench at the crossing corners of records/crossings.toml, written to doc/records/crossings.md (about 35 minutes with JOBS=2) |
 
 `.ci/run` installs what is missing and calls `make test`. The two configurations run at once,
 `frontend.toml` on 3 cores beside `ketlia.toml` on 8. The clean-clone run at revision c7b9c6c took
@@ -92,10 +94,10 @@ run is over the aim of 45 minutes.
 |---|---|
 | `circuit/` | one hand-written SPICE subcircuit a cell, and the top netlist `ketlia.sp` |
 | `layout/` | the KLayout script that draws `frontend` |
-| `records/` | the configuration of the mismatch records, outside CI |
+| `records/` | the configurations of the mismatch records and the crossing corners, outside CI |
 | `rtl/` | the wake-up sequencer and its d_cosim wrapper |
 | `benches/` | plain ngspice testbenches, one a figure group |
-| `scripts/` | `measure.py`, which turns the benches' waveforms and noise summaries into figures, `record.py`, which tabulates the records, and `layout_png.py` |
+| `scripts/` | `measure.py`, which turns the benches' waveforms and noise summaries into figures, `record.py`, which tabulates the records, `crossings.py`, which tabulates and judges the crossing runs, and `layout_png.py` |
 | `signoff/` | the locked limits, the two configurations (`ketlia.toml` of kind models, `frontend.toml` of kind analog for the drawn front end) and the pending list |
 | `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/` |
 | `doc/` | design notes, the design review table and the notes on design failures |

@@ -113,4 +113,16 @@ xdown1_n PORN_D READY_H VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u as=0.15p ad=0.15p 
 xdown2_p PORB_D PORN_D VDDD VDDD sg13_hv_pmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xdown2_n PORB_D PORN_D VSSA VSSA sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
+* WIRE LOADS
+* Analog routes only. Loads of a few fF on the timer and reset logic stopped the start-up transient
+* on a too small timestep, so those nodes carry none.
+cwire_pbias PBIAS VSSA 20f
+cwire_nbias NBIAS VSSA 20f
+cwire_ncascode NCASCODE VSSA 20f
+cwire_vcascode VCASCODE VSSA 10f
+cwire_vstring VSTRING VSSA 10f
+cwire_tia_mid TIA_MID VSSA 2f
+cwire_dcl_mid DCL_MID VSSA 2f
+cwire_post_mid POST_MID VSSA 2f
+
 .ends bias

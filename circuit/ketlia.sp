@@ -50,6 +50,8 @@ aseq [seq_por_n seq_pd seq_clki] [seq_fs_loop seq_fs_ref] seq_rtl
 aseq_out [seq_fs_loop seq_fs_ref] [fs_loop fs_ref] seq_dac
 .model seq_adc adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p)
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=100p
-.model seq_dac dac_bridge(out_low=0 out_high={vddd} t_rise=200p t_fall=200p)
+* The bridge's edges take 1 ns. With 200 ps, FS_REF's fall 1.3 ns after a CLKI edge stopped the chain
+* at ff_hot on a too small timestep.
+.model seq_dac dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)
 
 .ends ketlia

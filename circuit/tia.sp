@@ -39,5 +39,5 @@ xmofffirst first PD_H VSSA VSSA sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6
 .subckt tia IIN OUT_D OUT VREF IB_TIA PD_H PDB_H VDDA VSSA
 xota VREF IIN OUT_D IB_TIA PD_H PDB_H VDDA VSSA tia_ota
 xrf IIN OUT VSSA rppd w=1u l=934u b=0 ; 240 kohm
-xcf IIN OUT cap_cmim w=12.1u l=12.1u ; 0.22 pF, pole at 3 MHz, so the closed loop keeps 1.5 MHz at ss_cold
+xcf IIN OUT cap_cmim w=10u l=10u ; 0.15 pF, pole at 4.4 MHz, so the closed loop keeps 1.5 MHz at 85 C with wcs passives
 .ends

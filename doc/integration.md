@@ -130,3 +130,12 @@ Two benches gave no figure at one corner each, and the rows concerned stand in
   (doc/frontend.md) together, the chain at tt stayed at 2.935 Mohm and woke in 247.2 us instead
   of 240.5. The two changes were not run apart. The lower gm leaves VTIA 11 mV from VREF at the
   end of park instead of 6 (loops bench, tt).
+- With the wire loads above in place, the chain at ff_hot stopped again with 'timestep too small'
+  at 87.67 us, the CLKI edge at which the sequencer lowers FS_REF, each time blaming a different
+  source branch. The sequencer's output bridge then switches 1.1 to 1.3 ns after the CLKI edge,
+  between the edge's own breakpoints. With the bridge's edges at 1 ns instead of 200 ps, or with
+  the d_cosim delay at 1 ns, the same deck ran through (ngspice on copies of the run folder, 100 us).
+  The bridge now has 1 ns edges, and the chain ran to its end at all three corners (2.943, 3.213
+  and 2.665 Mohm; 247, 214 and 261 us at tt, ss_cold and ff_hot, `signoff sim`, schematic).
+- The bias cell now carries wire loads on its analog routes only (PBIAS, NBIAS, NCASCODE,
+  VCASCODE, VSTRING and the cascode mid nodes). Start-up moved by under 0.03 us at every corner.

@@ -39,21 +39,21 @@ shunt on every node, without which Newton's method fails at ss_cold.
 
 ## Results
 
-Schematic, `make crossings JOBS=2` at 83fc3f2. Every row that these benches feed is met at every case except:
+Schematic, `make crossings JOBS=3` after Cf became 0.15 pF and the park transconductor's
+degeneration 4 Mohm of rhigh (revision 86c9aef). Every row that these benches feed is met at every
+case. The least margins are the TIA bandwidth at ss_hot (1.70 MHz against at least 1.5) and the
+CMFB loop at ff_hot_3v0 (54.7 deg). The first run, at 83fc3f2, missed three rows, which led to
+those two changes (below):
 
-| Row | Case | Figure | Limit |
+| Row | Case | Figure at 83fc3f2 | Limit |
 |---|---|---|---|
 | tia_bandwidth | ss_hot | 1.35 MHz | at least 1.5 |
 | tia_bandwidth | ff_hot_wcs | 1.39 MHz | at least 1.5 |
 | aux_stability | ff_hot_3v0 | 42.8 deg | at least 45 |
 
-The loops bench gave figures at ss_cold with the shunt in its second pass (TIA bandwidth 1.56 MHz,
-every phase margin 63 deg or more). At ss_hot the normal-mode copy's VTIA ended 495 uV from the
-operating point, just inside the bench's 500 uV bound, so that point was nearly refused.
-
 The whole chain was run at the four new cases by `signoff sim records/crossings.toml chain
 --schematic --corner ss_hot,ff_hot_wcs` and the same with `ff_hot_3v0,ss_cold_bcs`, at 61f797a on
-the schematic. Every chain row is met. ss_cold is the locked corner's CI figure (clean-clone run at
+the schematic, before the Cf and park changes, and was not rerun after them. Every chain row is met. ss_cold is the locked corner's CI figure (clean-clone run at
 c7b9c6c).
 
 | Case | zt_mohm | zmag_mohm | wake_us |
@@ -84,12 +84,12 @@ against 2.0 to 3.5. ff_hot_wcs wakes latest, 33 us inside the limit.
   | 0.15 pF, 10 um square | 1.67 MHz | 96 deg | 2.55 MHz | 88 deg |
 
   The ff_hot figures at 0.22 pF come from the clean-clone CI run at c7b9c6c. The other phase
-  margins moved by 2 deg at most. Cf = 0.15 pF is the proposed fix. Cf stands in the drawn TIA, so
-  the change waits for the layout and for reruns of the chain, noise and loops benches at the
-  locked corners (pending).
-- Park loop at ff_hot_3v0. The park loop at 0 uA gives 42.8 deg (45.9 at 100 uA), the same loop that
-  misses at ff_hot (43.3 deg). The supply barely moves it. It waits for the park transconductor's
-  change (pending).
+  margins moved by 2 deg at most. Cf is now 0.15 pF in the schematic and the drawn TIA. The loops
+  bench at ss_hot, ff_hot_wcs and ff_hot_3v0 then met every row (TIA bandwidth 1.70 MHz at ss_hot,
+  the least, `signoff sim records/crossings.toml loops`, schematic).
+- Park loop at ff_hot_3v0. The park loop at 0 uA gave 42.8 deg (45.9 at 100 uA), the same loop that
+  missed at ff_hot (43.3 deg). With the park transconductor's degeneration at 4 Mohm of rhigh
+  (doc/frontend.md) aux_pm_deg is 63.4 deg at ff_hot_3v0 in the same run.
 - Start-up bench at ss_cold_bcs. The run stopped with 'timestep too small' at PDB_H at 19.4 us, while
   the PD level shifter's latch flipped on the VDDD ramp (VDDD near 0.9 V). `trtol=1` in the bench,
   as in the dcloop and loops benches, carries the run through the flip, and moved the locked

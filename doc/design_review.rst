@@ -203,7 +203,8 @@ the changed park and reducer plan, and Q1 to Q3 from the review of the tracking 
      - ``backend`` clocks the demodulators through the level shifters and takes VREF, VREFB and
        IB_POST from the bias cell.
      - ``backend``, 30 samples at tt: offset 0.0021 nA and I/Q mismatch 0.051% at 3 sigma, every
-       sample with a figure once the shifters' latches got node sets (``signoff sim``, schematic)
+       sample with a figure once the shifters' latches got node sets (``signoff sim``, schematic).
+       After the later bias and front-end changes sample 3 has no operating point (pending).
    * - T10
      - The chain stopped at ff_hot and the noise bench failed at tt.
      - rows without a figure

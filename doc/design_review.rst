@@ -149,8 +149,9 @@ the changed park and reducer plan, and Q1 to Q3 from the review of the tracking 
      - blocks transimpedance on real parts
      - Reducer 1 divides 0.6 uA instead of 2 uA, with 4/20 um NMOS units, a 6/24 um PMOS mirror
        and 4/16 um bias sources.
-     - ``make vtia-mismatch`` (records/mismatch.toml, dcloop over 30 seeds at tt and ss_cold). A
-       6-seed run at tt gave a sigma of 15.6 mV at 100 uA.
+     - ``make vtia-mismatch`` (doc/records/vtia-mismatch.md, dcloop over 30 seeds at tt and
+       ss_cold, schematic at 86c9aef): VTIA - VREF at 100 uA is -2.4 mV mean and 11.0 mV sigma at
+       tt (35 mV at absolute mean plus 3 sigma) and 41.5 mV at ss_cold, within the 100 mV aim.
    * - T2
      - A fixed park tap left the macro waking in milliseconds at 0 uA.
      - blocks wake_up away from 100 uA
@@ -247,7 +248,8 @@ the changed park and reducer plan, and Q1 to Q3 from the review of the tracking 
      - The reducer's four ratios gave 18 to 47 mV at 3 sigma.
      - misses the offset budget
      - Larger units at a third of the bias, see T1.
-     - ``make vtia-mismatch``
+     - ``make vtia-mismatch``: 35 mV at tt and 41.5 mV at ss_cold at absolute mean plus 3 sigma,
+       which includes the holding amplifier and the VREFB buffer
    * - P4
      - The wake-up budget counted too few cycles.
      - uses up the margin

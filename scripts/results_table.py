@@ -21,9 +21,9 @@ def read_limits(path):
         raise TableError(f"cannot read {path}: {error}") from error
     rows = {}
     for spec in data.get("spec", []):
-        if "name" not in spec or "unit" not in spec:
-            raise TableError(f"{path}: a [[spec]] row without name or unit")
-        rows[spec["name"]] = spec
+        if "name" not in spec:
+            raise TableError(f"{path}: a [[spec]] row without a name")
+        rows[spec["name"]] = dict(spec, unit=spec.get("unit", ""))
     if not rows:
         raise TableError(f"{path}: no [[spec]] rows")
     return rows

@@ -26,6 +26,7 @@ def test_known_table(capsys):
     assert lines[2] == "| transimpedance | MOhm | 2 to 3.5 | 2.93 | 3.2 | 2.66 | schematic |"
     assert lines[3] == "| active_current | mA | at most 1.1 | 0.888 |  |  | schematic |"
     assert lines[4] == "| offset | nA | within 2 | no figure | no figure | no figure |  |"
+    assert lines[5] == "| seq_bench |  | at most 0 | no figure | no figure | no figure |  |"
 
 
 def test_row_order_follows_the_list(capsys):

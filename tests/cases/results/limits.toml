@@ -17,3 +17,8 @@ figure = "backend.offset_na"
 min = -2.0
 max = 2.0
 unit = "nA"
+
+[[spec]]
+name = "seq_bench"
+figure = "seqbench.failures"
+max = 0

@@ -51,20 +51,20 @@ The set-up details that this needed:
 
 ## Results
 
-Schematic, clean-clone CI run of `.ci/run` at d8dadff. The auxiliary figure is the worst of its eleven loops, and at ff_hot that is the park loop at 0 uA (46.3 deg at 100 uA, every reducer and buffer loop at 76 deg or more).
+Schematic, clean-clone CI run of `.ci/run` at a59c8d5 (Cf 0.15 pF, park degeneration 4 Mohm of rhigh). The auxiliary figure is the worst of its eleven loops. At ff_hot that is the park loop at 0 uA; before the park change it was 43.3 deg there.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| tia_pm_deg | 103.5 | no figure | 98.4 |
-| int1_pm_deg | 82.6 | no figure | 72.9 |
-| int2_pm_deg | 91.5 | no figure | 81.1 |
-| dcloop_pm_deg | 72.8 | no figure | 72.4 |
-| dcloop_fast_pm_deg | 60.9 | no figure | 56.7 |
-| post_pm_deg | 62.8 | no figure | 59.9 |
-| cmfb_pm_deg | 58.9 | no figure | 54.6 |
-| aux_pm_deg | 57.8 | no figure | 43.3 |
-| tia_bw_mhz | 1.77 | no figure | 2.04 |
-| dcloop_bw_khz | 1.00 | no figure | 1.23 |
+| tia_pm_deg | 92.1 | 97.1 | 87.5 |
+| int1_pm_deg | 82.1 | 93.6 | 72.4 |
+| int2_pm_deg | 91.0 | 103.5 | 80.4 |
+| dcloop_pm_deg | 72.8 | 73.3 | 72.4 |
+| dcloop_fast_pm_deg | 61.0 | 64.3 | 56.7 |
+| post_pm_deg | 62.8 | 65.7 | 59.9 |
+| cmfb_pm_deg | 58.9 | 63.1 | 54.6 |
+| aux_pm_deg | 77.7 | 78.0 | 63.7 |
+| tia_bw_mhz | 2.26 | 2.01 | 2.58 |
+| dcloop_bw_khz | 1.00 | 0.83 | 1.23 |
 
 The C2 switch slip of the review was tried once by hand at tt (schematic, a scratch copy with the controls of xsw2sum swapped, not kept). The slip joins the parked C2 plates to SUM2 during fast-settle, while xsw2ref also holds them at VREFB, and leaves only the 4 pF fast part in normal mode. The settling transient stopped at 200 us with VTIA 1.59 V below VREF, so dcloop_pm_deg failed and dcloop_bw_khz gave no figure: the bench catches the slip.
 

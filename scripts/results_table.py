@@ -4,7 +4,8 @@
 import argparse
 import csv
 import sys
-import tomllib
+
+from crossings import CrossingError, read_rows
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
@@ -15,18 +16,12 @@ class TableError(Exception):
 
 def read_limits(path):
     try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise TableError(f"cannot read {path}: {error}") from error
-    rows = {}
-    for spec in data.get("spec", []):
-        if "name" not in spec:
-            raise TableError(f"{path}: a [[spec]] row without a name")
-        rows[spec["name"]] = dict(spec, unit=spec.get("unit", ""))
+        rows = read_rows(path)
+    except CrossingError as error:
+        raise TableError(str(error)) from error
     if not rows:
         raise TableError(f"{path}: no [[spec]] rows")
-    return rows
+    return {row["name"]: dict(row, unit=row.get("unit", "")) for row in rows}
 
 
 def read_values(path):

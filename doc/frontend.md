@@ -102,7 +102,7 @@ with a developer configuration that lists `frontend` and the two benches. The TI
 - The DC operating point of the loops bench does not converge by Newton iteration. ngspice falls back to a 2 ms pseudo-transient, and the bench takes about 8 minutes. The TIA, int1 and DC-loop copies run at 0 uA, where the small-signal loops are the same, because the copies with 100 uA need longer to settle. Whether int2's copy at 100 uA had fully settled was not checked.
 - The dcloop and loops benches use ideal references instead of the `bias` cell.
 - With an ideal VTAP of 0.6 V the park current is 91 uA at ss_cold (R_DC is 10.96 kohm), so VTIA is railed when park is released and the bench needs about 2.5 ms to settle. The real VTAP tracks rppd.
-- The closed loop in fast-settle has a time constant of about 17 us (417 us in normal mode). A 0.6% mismatch between the park current and the detector bias gives 140 mV at VTIA when park is released. The sequencer now keeps the loop fast for 10 cycles after FS_REF falls (doc/integration.md).
+- The closed loop in fast-settle has a time constant of about 17 us (417 us in normal mode). A 0.6% mismatch between the park current and the detector bias gives 140 mV at VTIA when park is released. The sequencer now keeps the loop fast for 14 cycles after FS_REF falls (doc/integration.md).
 - The fast-settle margin at ff_hot was not found. Its copy relies on the pseudo-transient operating point, which has not been checked at that corner.
 - Systematic reducer offset is 0.29 nA for x10 (2.9 mV at VTIA) and 0.05 nA for x100. Mismatch is not run yet.
 - int2 noise, corners and the real bias cell and post-amplifier in the benches are not run yet.

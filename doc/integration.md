@@ -24,7 +24,7 @@ CLKI rising edges.
 | Parameter | Value | Effect |
 |---|---|---|
 | REF_CYCLES | 6 | FS_REF falls on the 6th counted edge (8 edges after the release) |
-| LOOP_CYCLES | 16 | FS_LOOP falls on the 16th counted edge (18 edges, about 120 us after the release) |
+| LOOP_CYCLES | 20 | FS_LOOP falls on the 20th counted edge (22 edges, 21 to 22 CLKI periods after the release) |
 
 The counter stops once FS_LOOP has fallen. If CLKI stops, the loop stays in fast-settle.
 
@@ -66,7 +66,7 @@ stays within 1% of final.
   millivolts at release and took the normal loop's 0.4 ms tail to clear. The chain at tt gave
   wake_us of 154, 140 and 221 us for LOOP_CYCLES of 10, 16 and 20 (the run with 10 stopped at
   323 us on a time-step failure, so its figure rests on a shorter final window). LOOP_CYCLES is
-  now 16.
+  now 20.
 - Chain run time. The whole macro takes about 15 to 20 CPU minutes a corner for 500 us, at about
   10 Newton iterations a time point. The chain was shortened from 650 to 500 us.
 

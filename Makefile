@@ -3,7 +3,7 @@ SEQUENCER := build/rtl/sequencer.vvp
 JOBS ?= $(shell nproc)
 comma := ,
 
-.PHONY: all chain test pytest signoff rtl layout clean records duty wake-bias ripple supply-rejection vtia-mismatch wake-mismatch crossings
+.PHONY: all chain test pytest latchup signoff rtl layout clean records duty wake-bias ripple supply-rejection vtia-mismatch wake-mismatch crossings
 
 all: chain
 
@@ -25,10 +25,15 @@ $(SEQUENCER): rtl/sequencer.sv rtl/sequencer_cosim.sv
 chain: $(SEQUENCER)
 	signoff sim signoff/ketlia.toml chain --corner tt
 
-test: pytest signoff
+test: pytest latchup signoff
 
 pytest:
 	python3 -m pytest -q tests
+
+# Every part of each active region against the latch-up rules' 20 um, which the kit's deck
+# tests per shape only.
+latchup: $(LAYOUT)
+	$(PYTHON_EXE) scripts/latchup.py $(LAYOUT)
 
 # Both configurations run at once, the front end's on FRONTEND_JOBS more cores, so that its
 # extracted runs overlap the chain's. Each log is printed whole when both have ended.

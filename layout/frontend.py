@@ -34,8 +34,9 @@ REDUCER_AMP = {'tail': (4, 8), 'pair': (10, 2), 'load': (2, 10), 'cgate': 26}
 REDUCER_CORE = {
     'follow': (10, 1), 'cascode': (2, 2), 'off': (1, 0.45), 'rin': (0.5, 1970, 40),
 }
-RED1 = {'ratio': 10, 'fingers': 10, 'unit': (4, 20), 'mirror': (6, 24), 'bias': (4, 16)}
-RED2 = {'ratio': 100, 'fingers': 20, 'unit': (2, 10), 'mirror': (2, 10), 'bias': (4, 4)}
+# piece: diode fingers drawn between two substrate ties, so that no part is 20 um from one (LU.b)
+RED1 = {'ratio': 10, 'fingers': 10, 'piece': 1, 'unit': (4, 20), 'mirror': (6, 24), 'bias': (4, 16)}
+RED2 = {'ratio': 100, 'fingers': 20, 'piece': 2, 'unit': (2, 10), 'mirror': (2, 10), 'bias': (4, 4)}
 PARK = {'pair': (2, 2), 'tail': (1, 4), 'mirror': (2, 10), 'rdeg': (0.5, 1353, 30)}
 FRONT_RES = {'rdc': (2, 76.6, 2), 'track1': (1, 194, 4), 'track2': (1, 77.6, 2)}
 FRONT_CAPS = {'c1fast': 28.28, 'c1park': (69.28, 4), 'c2fast': 51.64, 'c2park': (73.03, 12),
@@ -163,8 +164,9 @@ def mos(row, kind, w, l, ng, d, g, s, b):
     device = pcell('nmosHV' if kind == 'n' else 'pmosHV', {'w': f'{w:.4f}u', 'l': f'{l}u', 'ng': str(ng)})
     activ = max(shapes_of(device, 'activ'), key=lambda a: a.area())
     height, width = activ.height(), activ.width()
-    # a wide PMOS gets a well tie on its left too, to keep every P+ within 20 um of one (LU.a)
-    both_sides = kind == 'p' and width > 8.0
+    # a device wider than 8 um gets a body tie on its left too, and an NMOS's ties run its full
+    # height, so every part of its active lies within 20 um of a tie (LU.a for P+, LU.b for N+)
+    both_sides = width > 8.0
     ox = snap(row.x + (3.8 if both_sides else 1.2))
     place(cell, device, ox, 0)
     strips = [st for st in shapes_of(device, 'm1') if abs(st.height() - height) < 1e-3]
@@ -202,8 +204,9 @@ def mos(row, kind, w, l, ng, d, g, s, b):
     # body tap beside the device
     tx = ox + width + 1.4
     taps = [tx, ox - 2.4] if both_sides else [tx]
+    tie_height = max(1.0, int(height * 100) / 100) if kind == 'n' else 1.0
     for x in taps:
-        place(cell, pcell('ptap1' if kind == 'n' else 'ntap1', {'w': '1u', 'l': '1u'}), x, 0)
+        place(cell, pcell('ptap1' if kind == 'n' else 'ntap1', {'w': '1u', 'l': f'{tie_height:.2f}u'}), x, 0)
         stack(cell, x + 0.5, 0.5, 'm1')
         row.pin(b, x + 0.5, 0.5)
     if kind == 'p':
@@ -478,16 +481,20 @@ def reducer_rows(rows, name, red_in, out, ib, gate, gate_d, sizes):
     pmos(row, w, l, gate, 'PDB_H', hold)
     rows.append(row)
 
-    # divide unit inside the diode, cancel unit inside the replica
+    # divide unit inside the diode, cancel unit inside the replica; each half of the diode is
+    # drawn in pieces of sizes['piece'] fingers with ties between them
     finger = uw * ratio / fingers
-    half = fingers // 2
+    half, piece = fingers // 2, sizes['piece']
+    assert half % piece == 0 and (fingers - half) % piece == 0
     for part, drain, unit_drain, cascode_out, cascode_node in (
             ('divide', sum_, divide, copy, divide), ('cancel', replica, cancel, out, cancel)):
         row = Row(f'{name}_{part}')
         dummy(row, 'n', finger, ul)
-        nmos(row, finger * half, ul, drain, drain, 'VSSA', ng=half)
+        for _ in range(half // piece):
+            nmos(row, finger * piece, ul, drain, drain, 'VSSA', ng=piece)
         nmos(row, uw, ul, unit_drain, drain, 'VSSA')
-        nmos(row, finger * (fingers - half), ul, drain, drain, 'VSSA', ng=fingers - half)
+        for _ in range((fingers - half) // piece):
+            nmos(row, finger * piece, ul, drain, drain, 'VSSA', ng=piece)
         dummy(row, 'n', finger, ul)
         w, l = REDUCER_CORE['cascode']
         nmos(row, w, l, cascode_out, vref, cascode_node)

@@ -1,6 +1,6 @@
 # Front end layout
 
-The `frontend` cell is drawn by layout/frontend.py from the kit's SG13_dev PCells (nmosHV, pmosHV, rppd, cmim, ptap1, ntap1). `make layout` writes build/layout/frontend.gds, and `$PYTHON_EXE scripts/layout_png.py` writes doc/frontend_layout.png. The cell measures 774.4 x 727.5 um (563,400 um2). It holds 242 NMOS and 149 PMOS PCell instances, 192 rppd segments and 38 MIM plates, dummies included.
+The `frontend` cell is drawn by layout/frontend.py from the kit's SG13_dev PCells (nmosHV, pmosHV, rppd, cmim, ptap1, ntap1). `make layout` writes build/layout/frontend.gds, and `$PYTHON_EXE scripts/layout_png.py` writes doc/frontend_layout.png. The cell measures 786.6 x 725.0 um (570,300 um2). It holds 168 NMOS and 112 PMOS PCell instances, 112 rppd and 30 rhigh segments, 38 MIM plates, 243 substrate ties and 133 well ties, dummies included (counted on the GDS that `make layout` wrote at this revision).
 
 ![frontend layout](frontend_layout.png)
 
@@ -10,7 +10,7 @@ The cell has two columns with a spine of vertical Metal3 lines between them. The
 
 Routing follows one pattern throughout, and every wire is drawn by the script.
 
-- Each device is a slot on its row's baseline, with its source bar under it (Metal1), its drain strap across it (Metal2), its gate bar over it (poly and Metal1) and its own body tie at its side. PMOS wider than 8 um get a tie on both sides.
+- Each device is a slot on its row's baseline, with its source bar under it (Metal1), its drain strap across it (Metal2), its gate bar over it (poly and Metal1) and its own body tie at its side. A device wider than 8 um gets a tie on both sides. An NMOS's substrate ties run the full height of its active, a PMOS's well ties are 1 um squares at its foot.
 - Every pin is brought to Metal3 and dropped straight down to its net's Metal4 track in the channel under the row. Capacitor plates drop on Metal5.
 - A net used in more than one row, and every port, has a spine line. Its tracks run to that line from the left column and from the right column. Right-column channels are placed at heights where the left column has none, because the two sides meet on the same lines.
 - Every port is labelled on Metal3 (pin purpose) at the top of its spine line.
@@ -24,7 +24,7 @@ Each device row reads its sizes from one dictionary at the top of the script (TI
 | TIA input pair | 8 + 8 two-finger units in ABBA order, one dummy at each end |
 | int1, int2 input pairs | 4 + 4 two-finger units in ABBA order, dummies at the ends |
 | TIA and integrator folding sources | two-finger units in ABBA order, dummies at the ends |
-| Reducer divide unit | in the middle of its diode (diode split in two halves), dummies at both ends |
+| Reducer divide unit | in the middle of its diode (diode split in two halves, each drawn as pieces of one finger in reducer 1 and two in reducer 2 with substrate ties between them), dummies at both ends |
 | Reducer cancel unit | in the middle of the replica diode, dummies at both ends |
 | Reducer bias, replica bias and reference | half-width units in ABRRBA order, dummies at the ends |
 | Reducer amplifier pair | ABBA with end dummies, each unit in a well of its own at the tail |
@@ -36,16 +36,20 @@ Dummies have every terminal on their rail (VSSA or VDDA), so LVS drops them. The
 
 ## Results
 
-Both checks were run with
+The checks were run on the layout of this revision with
 
     make layout
-    signoff run -j 1 --only drc,lvs signoff/frontend.toml
+    signoff run -j 1 --only drc,lvs,pex signoff/frontend.toml
+    make latchup
 
 | Check | Result |
 |---|---|
-| DRC (kit KLayout deck, one thread) | 0 errors, 38 s |
-| LVS (Magic and netgen) | match, 6 s |
+| DRC (kit KLayout deck, one thread) | 0 errors, 25 s |
+| LVS (Magic and netgen) | match, 14 s |
 | pex | passes, capacitance only |
+| Latch-up tie distance, every part of each active region (scripts/latchup.py) | LU.b: farthest N+ 13.45 um from a substrate tie; LU.a: farthest P+ 19.17 um from a well tie; limit 20 um |
+
+The kit's deck tests LU.b per shape: an N+ shape passes when any part of it lies within 20 um of a substrate tie. `scripts/latchup.py` measures the farthest point of every N+ region outside NWell from its nearest substrate tie, and of every P+ region inside NWell from its nearest well tie, with a 360-sided circle to 5 nm. `make test` runs it, and tests/test_latchup.py plants tests/faults/one_sided_nmos_ties.patch on a copy of the layout script and expects it to be caught.
 
 Density and antenna rules are not run on this cell.
 

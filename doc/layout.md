@@ -53,7 +53,7 @@ The kit's deck tests LU.b per shape: an N+ shape passes when any part of it lies
 
 Density and antenna rules are not run on this cell.
 
-The dcloop bench has not yet given dc_shift on the extracted netlist. Before the reducer and park changes, and with FS_LOOP falling after 20 clock periods, it read a shift of 0.014 mV at tt, but VTIA moved by 0.14 mV between the two windows before release, against the bench's 0.02 mV settling bar, so the bench printed 999. With FS_LOOP held to 300 us the extracted run needs about 50 minutes a corner, longer than the default 30-minute limit, so the bench now has `minutes = 75`. The extracted wiring puts about 330 fF on each of SUM1 and SUM2 (the schematic's estimate was 100 fF), 220 fF on IIN and 230 fF on VTIA. The fault tests/faults/crossed_tia_pair.patch draws the TIA pair crossed and is caught by LVS.
+On the extraction of this revision's layout the dcloop bench gives dc_shift of -0.000259, 0.000228 and 0.000693 mV at tt, ss_cold and ff_hot (clean-clone run of `.ci/run` at 0773fbc). Summing the capacitors that Magic's extraction attaches to each node, to ground and to other nets, in that run's tt netlist gives 371 fF on SUM1, 445 fF on SUM2, 249 fF on IIN and 269 fF on VTIA (the schematic's estimate was 100 fF on each summing node). The fault tests/faults/crossed_tia_pair.patch draws the TIA pair crossed and is caught by LVS.
 
 ## Schematic changes for LVS
 

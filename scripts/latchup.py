@@ -75,9 +75,12 @@ def zone(ties, radius_dbu):
     return ties.minkowski_sum(db.Polygon(points)).merged()
 
 
-def farthest(parts, ties, dbu, start):
-    """The largest distance of any point of parts from the nearest tie, to RESOLUTION."""
-    low, high = 0.0, start
+def farthest(parts, ties, dbu, low, high):
+    """The largest distance of any point of parts from the nearest tie, to RESOLUTION.
+
+    The caller knows that some part lies beyond low (or low is 0) and gives high as a first
+    guess; high is doubled until every part lies within it.
+    """
     while not (parts - zone(ties, high / dbu)).is_empty():
         low, high = high, 2 * high
     while high - low > RESOLUTION:
@@ -104,9 +107,11 @@ def measure(path, top_name=None, rules=('LU.b', 'LU.a'), reach=20.0):
         beyond = (parts - zone(ties, reach / dbu)).merged()
         centres = sorted((round(p.bbox().center().x * dbu, 2), round(p.bbox().center().y * dbu, 2))
                          for p in beyond.each())
+        # the zone at reach already tells on which side of it the farthest part lies
+        bracket = (reach, 2 * reach) if centres else (0.0, reach)
         results[rule] = {
             'parts': parts.count(), 'ties': ties.count(),
-            'farthest': farthest(parts, ties, dbu, reach), 'beyond': centres,
+            'farthest': farthest(parts, ties, dbu, *bracket), 'beyond': centres,
         }
     return results
 

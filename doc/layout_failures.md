@@ -26,10 +26,11 @@ DRC reported Pin.f_M3 for four ports whose spine line crosses one track only. Th
 
 ## Substrate ties out of reach in wide and tall NMOS
 
-A latch-up check that measures every part of each N+ region (LU.b, 20 um) found twelve regions
-out of reach, up to 55.4 um from a tie: the halves of the reducers' diodes (about 103 um wide
-with a tie at their right only), the reducers' end dummies (21 um), and the TIA and integrator
-tails, whose 25 and 20 um fingers reached above a 1 um tie at their foot. The kit's deck passed
-them, because each shape touched a tie's 20 um zone somewhere. An NMOS wider than 8 um now gets
-a tie on both sides, every NMOS tie runs the full height of its active, and each diode half is
-drawn in pieces of one or two fingers between ties. The farthest N+ is now 13.45 um from a tie.
+A latch-up check that measures every part of each N+ region (LU.b, 20 um; scripts/latchup.py
+on the layout of revision d1b19fc) found twelve regions out of reach, up to 55.4 um from a tie:
+the halves of the reducers' diodes (about 103 um wide with a tie at their right only), the first
+reducer's end dummies (21 um), and the TIA and integrator tails, whose 25 and 20 um fingers
+reached above a 1 um tie at their foot. The kit's deck passed them, because each shape touched a
+tie's 20 um zone somewhere. An NMOS wider than 8 um now gets a tie on both sides, every NMOS tie
+runs the full height of its active, and each diode half is drawn in pieces of one or two fingers
+between ties. The farthest N+ is now 13.45 um from a tie (`make latchup` at revision 0773fbc).
